@@ -1,0 +1,169 @@
+Design review table
+===================
+
+This is the pump's own table of the findings against the plan. For each finding it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. So far the project has built only the foundation of the layout library (device generation, the mirror and the guard ring), so no test, bench or run exists yet and the last column names what we still have to build.
+
+Serious findings
+----------------
+
+These are items 1 to 11 of the Design review of the pump plan.
+
+.. list-table:: Design review of the pump plan, serious findings
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss, -20 C, VIN 0.45 V and 5 uA, an output switch gated by the other flying node runs out of drive while its node is still well above VOUT. No width delivers the 0.31 pC per packet the load needs, so VOUT collapses while the linear model still shows headroom.
+     - serious
+     - Each output switch's gate is driven from the complementary boosted phase, referenced as item 11 describes. The sizing model carries the switch cut-off.
+     - Droop bench of the rectifier core at ss_cold, 0.45 V, and the output row at the same point (neither built yet).
+   * - 2
+     - At VIN 0.6 V and 85 C a varactor with its well on the boosted phase pulls the well to -0.6 V, and the well diode conducts about 117 uA that neither the model nor extraction shows. Turned the other way round, the varactor loses most of its capacitance and the output row fails at ss_cold.
+     - serious
+     - Flying capacitors are pfet_01v8_lvt in inversion with well, source and drain on the flying node, under a MIM. No n-well or n+ diffusion in the substrate sits on a node that goes below ground, and a project goal holds ``junction_v`` at or above -0.3 V.
+     - ``junction_v`` from the regulation and start-up benches, and a unit test of the net list it reads (not built yet).
+   * - 3
+     - Halving one of the 16 charge-path capacitors raises R_SSL by about 6%. Only at ss_cold, 0.45 V and 5 uA does this reach VOUT, and there it moves VOUT to about 0.926 V, still inside the output row.
+     - serious
+     - The sizing code predicts the fault's shift at that corner before the fault runs, and the margin there comes from mismatch and model error rather than from the fault. We do not weaken the design to catch it, and a missed fault goes on the pending list with both figures.
+     - A test of the sizing code's prediction and the ``half_flying_cap`` fault run (not built yet).
+   * - 4
+     - Under ``swapped_amplifier`` at ss_cold, 0.45 V and 5 uA the ring stops and VOUT falls toward 0 V, so a window counted in ring periods has no value and the run is void. The correct pump meets the same gap at no load, where packets can be 0.6 ms apart.
+     - serious
+     - Every steady-state figure is a minimum, maximum or mean over a fixed window of simulated time after a fixed settling time, both long enough for the slowest no-load case. A start-up that never reaches 0.9 V reports a time above the limit.
+     - A measurement test that feeds in a stopped ring and expects a failing figure, and the ``swapped_amplifier`` fault (not built yet).
+   * - 5
+     - A two-diode clamp small enough to leak 20 nA at 1.08 V, ff, 85 C sinks only about 1 uA at 1.8 V, ss, -20 C, while the pump at full speed pushes up to 3.4 uA. VOUT settles near 2 V, above the 1.98 V device limit, and a stack sized to hold 1.8 V leaks too much for the no-load row.
+     - serious
+     - An overvoltage detector lifts VDL above VIN once VOUT passes about 1.2 V and overrides the amplifier, so the ring stops even with the amplifier's inputs swapped. The forward diodes stay for fast overshoot, with 50 nA of leakage in the budget.
+     - Line-step bench, the ``stress_v`` goal and the ``swapped_amplifier`` fault (not built yet).
+   * - 6
+     - The locked file first held seven corners and 30 samples. That makes 142 runs and about 78 minutes on two cores before any build or layout check.
+     - serious
+     - CI runs ``pump.limits.toml`` with tt, ss_cold, ff_hot and 8 samples, and ``pump_full.limits.toml`` runs before a release and at each design review. One regulation run may take 40 s and one start-up run 90 s, which leaves 20 minutes for builds and layout checks.
+     - The timing of one run of each bench that comes with the first pump layout, and the CI duration (not built yet).
+   * - 7
+     - At ss, -20 C, VIN 0.45 V, 5 uA and 2 MHz each packet through a 1.25 pF bootstrap capacitor sags the boosted levels by about 0.25 V. The planned 2 um NMOS driver then gives only a fraction of the current it needs, and the ring runs about 15 times too slowly.
+     - serious
+     - The drivers are sized at the loaded boost, around 30 um of NMOS and 23 um of PMOS, and the bootstrap capacitors are several times the flying ones. The sizing code carries the sag and the area budget carries the larger capacitors.
+     - The sizing code's ring model compared with a transistor-level run of one loaded stage, and the droop bench at ss_cold (not built yet).
+   * - 8
+     - At ff, 85 C, VIN 0.6 V and no load, a delay device with VDL at VIN passes more current than it does fully on at ss, -20 C. The ring runs near full speed and VOUT climbs to the clamp, and a mirror-loaded amplifier cannot swing high enough to stop it.
+     - serious
+     - VDL stops the ring at about VIN + 0.2 V and the amplifier's output reaches VOUT - 0.1 V. The sizing code checks the delay devices' on/off ratio between those two corners.
+     - Regulation bench at ff_hot, 0.6 V, no load, through the output and noload_current rows (not built yet).
+   * - 9
+     - At ss, -20 C and no load the output pole sits near 370 rad/s, and with 10 pF on VDL the loop keeps under 3 degrees of phase margin. A packet-level model rings for tens of milliseconds, and with the divider's lag it settles into a limit cycle of several hundred millivolts.
+     - serious
+     - A MOS pseudo-resistor in series with the compensation capacitor gives the VDL network a zero. The sizing code holds the margin at 45 degrees or more at both ends of the load range and of the amplifier's bias range.
+     - The sizing code's loop model, the regulation bench at no load (ripple row) and the load-step bench (not built yet).
+   * - 10
+     - At ss, -20 C and VIN 0.45 V a bootstrap capacitor changes sign every period and a flying capacitor goes slightly negative after each transfer, where a varactor keeps about a tenth of its capacitance. The boosted swing shrinks, and a rough estimate puts VOUT near 0.76 V at 5 uA.
+     - serious
+     - The sizing code takes each charge-path capacitor's voltage range from a C(V) table. It places a MOS part under the MIM only where that range stays in one high-capacitance region and no n-well goes below VSS, and elsewhere uses a MIM alone. The area budget shows both cases.
+     - A unit test of the C(V) selection and the droop bench (not built yet).
+   * - 11
+     - With the fix for item 1, at ff, 85 C and VIN 0.45 V the output switch's gate reaches only about 0.81 V while its node recharges, which is below VOUT. A 20 um switch then leaks about 9 uA back from VOUT, and the output, efficiency and no-load rows fail.
+     - serious
+     - The gate is the complementary phase coupled through a small capacitor and clamped at VOUT by a cross-coupled pair, so it swings from VOUT down to about VOUT - 3·VIN. A pfet_01v8 at L 0.35 um then conducts well when on and leaks only femtoamperes when off.
+     - The sizing code's packet model, which must show the on-state charge and the off-state reverse current of every switch, and the regulation bench at ff_hot, 0.45 V (not built yet).
+
+Minor findings
+--------------
+
+The Design review of the pump plan leaves its minor findings unnumbered. We number them here in the order it lists them.
+
+.. list-table:: Design review of the pump plan, minor findings
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The plan's 0.036 fF/um2 for a FET capacitor came from a probe with the drain on the driven node. An nfet_01v8_lvt in inversion gives 7.37 fF/um2.
+     - minor
+     - The probe is corrected, and the plan allows MOS capacitors in inversion.
+     - The density measured on the first capacitor array (not built yet).
+   * - M2
+     - The area budget left out the dummy rings of both capacitor arrays, about 9,700 um2 with wiring.
+     - minor
+     - The area budget now carries the dummy rings.
+     - The area row on the assembled pump layout (not built yet).
+   * - M3
+     - At a 0.4 V input a switch gated by the other flying node stops with its node near 1.35 V, close to the open-circuit voltage. The core alone then cannot carry the stretch start-up.
+     - minor
+     - The output switches get boosted gates, as in item 1.
+     - Start-up bench at VIN 0.4 V for the startup_low_input row (not built yet).
+   * - M4
+     - Rows under the project's ``unbuilt:`` key do not stand for a specification row whose bench is missing.
+     - minor
+     - A missing bench appears as a ``pump:spec:ROW`` row, and ``unbuilt:`` rows only list parts not built.
+     - The pending list as CI prints it on every run (not written yet).
+   * - M5
+     - A load step from 0 to 5 uA at ss_cold moves VDL by about 0.18 V. With a 10 nA amplifier that allows only about 44 fF on VDL for 80 mV of undershoot.
+     - minor
+     - The plan reports load steps in the datasheet and leaves the compensation to the amplifier's design. Case 3 of the second review below replaces this with a fast undershoot path and a goal.
+     - Load-step bench (not built yet).
+   * - M6
+     - At ss_cold the loop's load range is 170 to 500 times rather than 20 times, and the output pole falls to tens of hertz at no load.
+     - minor
+     - The plan states the range, and the regulation window is sized for it.
+     - The sizing code's loop model and the regulation bench at no load (not built yet).
+   * - M7
+     - A divider of two NMOS diodes in the common substrate gives a ratio of 0.459 through body effect, which puts VOUT at 1.089 V.
+     - minor
+     - The divider uses PMOS diodes, each in its own well (ratio 0.500), or is capacitive. We record the choice here when the amplifier block is designed.
+     - Output and output_mismatch rows of the regulation bench (not built yet).
+   * - M8
+     - A pfet_01v8_lvt input pair of W/L 1/1 at 5 nA puts its source at 0.948 V at ss, -20 C, above the lowest VOUT the output row allows.
+     - minor
+     - The input pair is sized for that corner, so that its source stays below 0.9 V.
+     - Regulation bench at ss_cold, 0.45 V and 5 uA (not built yet).
+   * - M9
+     - A 2 um nfet_01v8_lvt drain on a node at -0.6 V draws 3.3 uA at ff, 85 C.
+     - minor
+     - No n+ diffusion sits on a node below ground, as in item 2.
+     - ``junction_v`` from the regulation and start-up benches (not built yet).
+
+Second review
+-------------
+
+These are cases 1 to 4 of the Second review of the plan. They come from reading the plan and the specification, and nothing has been simulated for them yet. Each fix is the rule that the part, which is not built yet, must follow.
+
+.. list-table:: Second review of the plan
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Case 1
+     - The binding start-up row runs only at 0.5 V, and every 0.45 V regulation run starts from a charged output. At ss, -20 C the ring's NMOS start in weak inversion, so 50 mV less input may slow start-up about five times or stall it under 5 uA, and no binding row would notice.
+     - serious (second review)
+     - Start-up runs from 0 V at VIN 0.45 V and 5 uA in every corner. A project goal holds them to 2 ms, with a pending row while the goal is unmet.
+     - Start-up bench at VIN 0.45 V and 5 uA in every corner (not built yet).
+   * - Case 2
+     - During start-up at VIN 0.5 V with VOUT near 0.1 V, an input NMOS gated by the other flying node conducts only once its own node is near -0.4 V. That node carries n+ diffusion in the substrate, which breaks the below-ground rule and the ``junction_v`` goal, and no sizing cures it because the gate follows VOUT.
+     - serious (second review)
+     - The input switches' gates are driven from capacitively coupled phases clamped at VIN, with the coupling ratio limited for device stress. ``junction_v`` is checked on the schematic core from VOUT = 0 V before the rectifier is laid out.
+     - A schematic-level start-up run of the core that prints ``junction_v``, and later the start-up bench (neither built yet).
+   * - Case 3
+     - In regulation at no load at ss, -20 C, a step to 5 uA drains the 50 pF output by 0.1 V per microsecond, while a 10 nA amplifier needs about 20 us to move VDL. VOUT leaves the output range within a microsecond and the amplifier loses its supply, so the pump has to start over, and no row limits the undershoot.
+     - serious (second review)
+     - A fast undershoot path pulls VDL low, and COUT is sized for that path's delay plus the ring's restart. A project goal holds load_step at or above 0.92 V in every corner.
+     - Load-step bench in every corner (not built yet).
+   * - Case 4
+     - Under the plan's C(V) rule neither the flying nor the bootstrap capacitors may carry a MOS part, so the MIM-alone area column applies. It already exceeds the 50,000 um2 limit before the compensation capacitor and the eight gate-coupling capacitors are counted, and the stretch row loses the smaller column it relies on.
+     - serious (second review)
+     - The flying and bootstrap arrays may stack cap_mim_m3_2 over cap_mim_m3_1, which roughly doubles their density without a MOS part. The compensation and gate-coupling capacitors go into the area budget.
+     - The sizing code's area budget and the area row on the assembled pump layout (not built yet).

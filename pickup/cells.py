@@ -1,0 +1,81 @@
+"""From a cell's name and netlisted schematic to its layout."""
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from . import checks, magic, netlist, tech
+from .primitives import guardring, mirror
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass
+class Recipe:
+    name: str
+    ports: list
+    body: str
+    devices: list = field(default_factory=list)
+    draw: object = None   # paths of the devices -> Canvas
+
+
+def recipe(cell, netlists):
+    """What a cell needs drawn and how to draw it, from its netlist in the folder netlists."""
+    kind = cell.split("_")[0]
+    subcircuit = netlist.read(Path(netlists) / f"{cell}.spice", cell)
+    if kind == "mirror":
+        sizes = mirror.from_netlist(subcircuit)
+        device = sizes.device
+
+        def draw(paths):
+            return mirror.draw(sizes, paths[device], magic.geometry(paths[device], device), cell)
+
+        return Recipe(cell, subcircuit.ports, sizes.body, [device], draw)
+    if kind == "guardring":
+        ring = guardring.from_netlist(subcircuit)
+        return Recipe(cell, subcircuit.ports, ring.body, [], lambda paths: guardring.draw(ring))
+    raise CellError(f"{cell}: no generator draws '{kind}' cells")
+
+
+def library_cells(config):
+    """The cells that the signoff configuration lists for the library."""
+    path = Path(config)
+    if not path.is_file():
+        raise CellError(f"{path} is missing")
+    with path.open("rb") as handle:
+        settings = tomllib.load(handle)
+    cells = settings.get("library", {}).get("cells")
+    if not cells:
+        raise CellError(f"{path} lists no [library] cells")
+    return list(cells)
+
+
+def problems(canvas, ports, body):
+    """What our own drawing rules find in a drawn cell: grid, port labels and a closed guard ring on the body."""
+    layout, cell = canvas.layout, canvas.cell
+    found = checks.off_grid(layout, cell) + checks.port_problems(layout, cell, ports)
+    tap = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("tap"))))
+    found += checks.ring_problems(tap, "the guard ring's tap")
+    found += checks.tap_net_problems(layout, cell, body)
+    return found
+
+
+def build(cells, netlists, devices, out):
+    recipes = [recipe(cell, netlists) for cell in cells]
+    paths = magic.generate([device for item in recipes for device in item.devices], devices)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for item in recipes:
+        canvas = item.draw(paths)
+        found = problems(canvas, item.ports, item.body)
+        if found:
+            raise CellError(f"{item.name}: " + "; ".join(found))
+        target = out / f"{item.name}.gds"
+        canvas.write(target)
+        written.append(target)
+    return written

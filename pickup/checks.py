@@ -1,0 +1,96 @@
+"""Checks every generated cell must pass before signoff sees it."""
+
+import klayout.db as db
+
+from . import tech
+
+
+def off_grid(layout, cell):
+    """Shapes anywhere under cell with a vertex off the grid, as (layer, shape) text."""
+    found = []
+    grid = tech.GRID
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        iterator = cell.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            transformed = shape.polygon.transformed(iterator.trans()) if shape.polygon else None
+            if transformed is not None:
+                points = list(transformed.each_point_hull())
+                for hole in range(transformed.holes()):
+                    points += list(transformed.each_point_hole(hole))
+            elif shape.is_text():
+                points = [iterator.trans() * shape.text.trans.disp.to_p()]
+            else:
+                points = []
+            if any(point.x % grid or point.y % grid for point in points):
+                found.append(f"{info.layer}/{info.datatype} {shape}")
+            iterator.next()
+    return found
+
+
+def port_problems(layout, cell, ports):
+    """Each port needs one label in the top cell, on a metal's label layer, over that metal."""
+    problems = []
+    metals = {tech.layer(metal)[0]: metal for metal in tech.METALS}
+    labels = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in cell.shapes(index).each():
+            if not shape.is_text():
+                continue
+            if info.layer not in metals or info.datatype != tech.LABEL_DATATYPE:
+                problems.append(f"label {shape.text.string} on {info.layer}/{info.datatype} is not on metal")
+                continue
+            labels.setdefault(shape.text.string, []).append((metals[info.layer], shape.text.trans.disp.to_p()))
+    for port in ports:
+        found = labels.get(port, [])
+        if len(found) != 1:
+            problems.append(f"port {port} has {len(found)} labels")
+            continue
+        metal, point = found[0]
+        drawn = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(metal))))
+        if not drawn.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count():
+            problems.append(f"label {port} at {point} has no {metal} under it")
+    for name in labels:
+        if name not in ports:
+            problems.append(f"label {name} is not a port of {cell.name}")
+    return problems
+
+
+def ring_problems(region, what):
+    """A closed ring merges into exactly one polygon with exactly one hole."""
+    polygons = list(region.merged().each())
+    if len(polygons) != 1:
+        return [f"{what} is {len(polygons)} pieces, a ring is one"]
+    holes = polygons[0].holes()
+    if holes != 1:
+        return [f"{what} has {holes} holes, a closed ring has one"]
+    return []
+
+
+CONDUCTORS = ["tap", "licon", "li", "mcon", "met1", "via1", "met2"]
+
+
+def tap_net_problems(layout, cell, body):
+    """All of the guard ring's tap must be one net, through its contacts and metal, named by the body port."""
+    if not body:
+        return ["no body port is named"]
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    regions = [l2n.make_layer(layout.layer(*tech.layer(name)), name) for name in CONDUCTORS]
+    for lower, upper in zip(regions, regions[1:]):
+        l2n.connect(lower)
+        l2n.connect(lower, upper)
+    l2n.connect(regions[-1])
+    for metal in ("li", "met1", "met2"):
+        labels = l2n.make_text_layer(layout.layer(*tech.layer(metal, tech.LABEL_DATATYPE)), metal + "_label")
+        l2n.connect(regions[CONDUCTORS.index(metal)], labels)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(cell.name)
+    tap = regions[0]
+    nets = [net for net in circuit.each_net() if not l2n.shapes_of_net(net, tap, True).is_empty()]
+    if len(nets) != 1:
+        return [f"the tap is on {len(nets)} nets, a guard ring is one"]
+    if nets[0].name != body:
+        return [f"the tap's net is '{nets[0].name}', not the body port {body}"]
+    return []

@@ -1,0 +1,96 @@
+"""SKY130 layers and the design rules our generators draw to.
+
+Rule names and values are those of the kit's periphery rules, as the KLayout deck
+(libs.tech/klayout/drc/sky130A_mr.drc) and Magic's tech file (libs.tech/magic/sky130A.tech) state them.
+Lengths are in nm, the database unit of every layout we write.
+"""
+
+DBU_UM = 0.001
+GRID = 5
+
+# GDS layer and datatype
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+}
+LABEL_DATATYPE = 5
+PIN_DATATYPE = 16
+METALS = ["li", "met1", "met2", "met3", "met4"]
+CUTS = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+
+# cut size, cut spacing, enclosure below (all sides, one of two adjacent sides) and above
+CUT_RULES = {
+    "licon": {"size": 170, "space": 170},                                         # licon.1, licon.2
+    "mcon": {"size": 170, "space": 190, "below": (0, 0), "above": (30, 60)},      # ct.1, ct.2, ct.4, m1.4, m1.5
+    "via1": {"size": 150, "space": 170, "below": (55, 85), "above": (55, 85)},    # via.1a, via.2, via.4a, via.5a, m2.4, m2.5
+    "via2": {"size": 200, "space": 200, "below": (40, 85), "above": (65, 65)},    # via2.1a, via2.2, via2.4, via2.5, m3.4
+    "via3": {"size": 200, "space": 200, "below": (60, 90), "above": (65, 65)},    # via3.1, via3.2, via3.4, via3.5, m4.3
+}
+
+# width, spacing and least area of each conductor
+WIDTH = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300}           # li.1, m1.1, m2.1, m3.1, m4.1
+SPACE = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300}           # li.3, m1.2, m2.2, m3.2, m4.2
+AREA = {"li": 56100, "met1": 83000, "met2": 67600, "met3": 240000, "met4": 240000}  # li.6, m1.6, m2.6, m3.6, m4.4a (nm2)
+# metal wider than 3 um needs more room to its neighbours
+WIDE_METAL = 3000
+WIDE_SPACE = {"met1": 280, "met2": 280}                                             # m1.3ab, m2.3ab
+
+# diffusion, taps, implants and wells
+DIFFTAP_SPACE = 270        # difftap.3
+TAP_WIDTH = 150            # difftap.1
+TAP_CONTACT_END = 120      # licon.7, tap over its contact in one direction
+IMPLANT_OVER_TAP = 125     # nsd.5b, psd.5b
+NWELL_OVER_NTAP = 180      # difftap.10
+NWELL_OVER_PDIFF = 180     # difftap.8
+NDIFF_TO_NWELL = 340       # difftap.9
+PTAP_TO_NWELL = 130        # difftap.11
+NWELL_WIDTH = 840          # nwell.1
+NWELL_SPACE = 1270         # nwell.2a
+LATCHUP_TAP_DISTANCE = 15000  # LU.2, LU.3
+
+# devices the specification allows
+MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
+MIN_LENGTH_UM = 0.35       # the specification's shortest channel
+MIN_WIDTH_UM = 0.42        # the generators' wmin, the kit's narrowest finger
+KIT_PREFIX = "sky130_fd_pr__"
+
+
+def layer(name, datatype=None):
+    number, default = LAYERS[name]
+    return number, default if datatype is None else datatype
+
+
+def on_grid(value):
+    return value % GRID == 0
+
+
+def snap_down(value):
+    return (value // GRID) * GRID
+
+
+def snap_up(value):
+    return -((-value) // GRID) * GRID
+
+
+def nm(um):
+    """Micrometres to integer nm; a value off the 5 nm grid is an error, never rounded away."""
+    value = round(um * 1000)
+    if abs(value - um * 1000) > 1e-6 or not on_grid(value):
+        raise ValueError(f"{um} um is not on the {GRID} nm grid")
+    return value

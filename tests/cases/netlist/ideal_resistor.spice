@@ -1,0 +1,4 @@
+.subckt ideal_resistor IN OUT S B
+XM1 IN IN S B sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=4 m=1
+R1 IN OUT 10k
+.ends
