@@ -136,7 +136,7 @@ The Design review of the pump plan leaves its minor findings unnumbered. We numb
 Second review
 -------------
 
-These are cases 1 to 4 of the Second review of the plan. They come from reading the plan and the specification, and nothing has been simulated for them yet. Each fix is the rule that the part, which is not built yet, must follow.
+These are cases 1 to 4 of the Second review of the plan. They come from reading the plan and the specification. Each fix is the rule that the part, which is not built yet, must follow. Only case 4 has had a simulation so far, a density run of the stacked MIM.
 
 .. list-table:: Second review of the plan
    :header-rows: 1
@@ -165,5 +165,5 @@ These are cases 1 to 4 of the Second review of the plan. They come from reading 
    * - Case 4
      - Under the plan's C(V) rule neither the flying nor the bootstrap capacitors may carry a MOS part, so the MIM-alone area column applies. It already exceeds the 50,000 um2 limit before the compensation capacitor and the eight gate-coupling capacitors are counted, and the stretch row loses the smaller column it relies on.
      - serious (second review)
-     - The flying and bootstrap arrays may stack cap_mim_m3_2 over cap_mim_m3_1, which roughly doubles their density without a MOS part. The compensation and gate-coupling capacitors go into the area budget.
+     - The flying and bootstrap arrays may stack cap_mim_m3_2 over cap_mim_m3_1, which roughly doubles their density without a MOS part. The compensation and gate-coupling capacitors go into the area budget. At tt and 27 C, ``ngspice -b benches/mim_stack_density.sp`` gives 2.06 fF/um2 for cap_mim_m3_1 alone, 2.06 fF/um2 for cap_mim_m3_2 alone and 4.12 fF/um2 of footprint for the stack. Both models use the same area parameter in the PDK, so this confirms the model sum but not the via3 keep-out under cap2m or the extra wiring.
      - The sizing code's area budget and the area row on the assembled pump layout (not built yet).

@@ -100,6 +100,21 @@ class Canvas:
         polygon.insert_hole(inner.to_db())
         self.cell.shapes(self.index(layer)).insert(polygon)
 
+    def wire(self, layer, points, width):
+        """A Manhattan path of boxes; each segment runs half a width past its ends, so corners close."""
+        if width % (2 * tech.GRID):
+            raise DrawError(f"a wire {width} nm wide has its edges off the grid")
+        if len(points) < 2:
+            raise DrawError("a wire needs two points")
+        half = width // 2
+        boxes = []
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise DrawError(f"wire segment ({x0}, {y0}) to ({x1}, {y1}) is not Manhattan")
+            boxes.append(self.box(layer, Box(min(x0, x1) - half, min(y0, y1) - half,
+                                             max(x0, x1) + half, max(y0, y1) + half)))
+        return boxes
+
     def cuts(self, cut, area):
         """Fills an area with an array of cuts; an area that holds none is an error."""
         rules = tech.CUT_RULES[cut]

@@ -85,3 +85,20 @@ def test_via_stack_meets_enclosure_and_area():
         assert pad.width * pad.height >= tech.AREA[metal]
     with pytest.raises(DrawError, match="no via from met2 up to li"):
         canvas.via("met2", "li", 0, 0)
+
+
+def test_wire_closes_its_corners():
+    canvas = Canvas("cell")
+    canvas.wire("met2", [(0, 0), (1000, 0), (1000, 2000)], 300)
+    merged = list(db.Region(canvas.cell.begin_shapes_rec(canvas.index("met2"))).merged().each())
+    assert len(merged) == 1 and merged[0].bbox() == db.Box(-150, -150, 1150, 2150)
+
+
+@pytest.mark.parametrize("points, width, reason", [
+    ([(0, 0), (1000, 0)], 305, "edges off the grid"),
+    ([(0, 0), (1000, 10)], 300, "not Manhattan"),
+    ([(0, 0)], 300, "two points"),
+])
+def test_wire_refused(points, width, reason):
+    with pytest.raises(DrawError, match=reason):
+        Canvas("cell").wire("met1", points, width)

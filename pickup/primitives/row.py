@@ -96,7 +96,7 @@ def draw(canvas, path, geometry, plan, rails):
             if net == gate_net:
                 x = tech.snap_down((contact.x0 + contact.x1) // 2)
                 canvas.via("met1", "met2", x, y)
-                canvas.box("met2", Box(x - RAIL_WIDTH // 2, rail.y0, x - RAIL_WIDTH // 2 + RAIL_WIDTH, y))
+                canvas.wire("met2", [(x, y), (x, (rail.y0 + rail.y1) // 2)], RAIL_WIDTH)
 
     content = canvas.bbox()
     return Routed(boxes, bus, content)

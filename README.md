@@ -42,6 +42,7 @@ Device sizes are written in one place, the schematic. A layout generator refuses
 |---|---|---|
 | `mirror_nlvt_w2_l1_f4_r1x4` | NMOS mirror 1:4 | nfet_01v8_lvt, 2 um fingers, L 1 um, 4 input and 16 output fingers, 2 dummies |
 | `mirror_plvt_w2_l1_f4_r1x4` | PMOS mirror 1:4 | pfet_01v8_lvt, same sizes |
+| `mirror_n_w0p5_l0p35_f4_r1x1` | NMOS mirror 1:1 | nfet_01v8, 0.5 um fingers at the shortest allowed L of 0.35 um, 4 fingers a side, 2 dummies |
 | `guardring_ptap_w4_h4` | p-tap ring around a 4 um by 4 um box | none |
 | `guardring_ntap_w4_h4` | n-tap ring in an n-well around a 4 um by 4 um box | none |
 | `pump` | the assembled pump | not drawn yet |
@@ -57,5 +58,6 @@ The signoff configuration is split in three. `signoff/pump.toml` and `signoff/pu
 | `pickup/` | `tech.py`, `draw.py`, `magic.py`, `netlist.py`, `checks.py`, `cells.py` and `primitives/` |
 | `xschem/` | one schematic per cell |
 | `signoff/` | configurations, the locked limits and `pending` |
+| `benches/` | ngspice decks; `mim_stack_density.sp` measures the MIM alone and stacked |
 | `tests/` | pytest, with our own inputs in `tests/cases/` |
 | `doc/` | `design_review.rst`, the project's table of the design review |
