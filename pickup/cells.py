@@ -55,9 +55,9 @@ def library_cells(config):
 
 
 def problems(canvas, ports, body):
-    """What our own drawing rules find in a drawn cell: grid, port labels and a closed guard ring on the body."""
+    """What our own drawing rules find in a drawn cell: grid, metal area, port labels and a closed guard ring."""
     layout, cell = canvas.layout, canvas.cell
-    found = checks.off_grid(layout, cell) + checks.port_problems(layout, cell, ports)
+    found = checks.off_grid(layout, cell) + checks.small_metal(layout, cell) + checks.port_problems(layout, cell, ports)
     tap = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("tap"))))
     found += checks.ring_problems(tap, "the guard ring's tap")
     found += checks.tap_net_problems(layout, cell, body)

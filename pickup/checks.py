@@ -29,6 +29,17 @@ def off_grid(layout, cell):
     return found
 
 
+def small_metal(layout, cell):
+    """Merged metal pieces under the least area, such as a generator's lone gate contact (m1.6)."""
+    found = []
+    for metal in tech.METALS:
+        region = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(metal)))).merged()
+        for polygon in region.each():
+            if polygon.area() < tech.AREA[metal]:
+                found.append(f"{metal} at {polygon.bbox()} is {polygon.area()} nm2, under {tech.AREA[metal]}")
+    return found
+
+
 def port_problems(layout, cell, ports):
     """Each port needs one label in the top cell, on a metal's label layer, over that metal."""
     problems = []

@@ -1,8 +1,9 @@
 import klayout.db as db
 import pytest
 
-from pickup import cells, checks, tech
+from pickup import cells, checks, magic, tech
 from pickup.draw import Box, Canvas, DrawError
+from pickup.magic import Device
 
 from conftest import NETLISTS
 
@@ -20,6 +21,26 @@ def test_built_cell_on_grid_and_labelled(built):
     layout, top = built
     assert checks.off_grid(layout, top) == []
     assert checks.port_problems(layout, top, ["IN", "OUT", "S", "B"]) == []
+
+
+def test_built_cell_has_no_small_metal(built):
+    assert checks.small_metal(*built) == []
+
+
+def test_metal_area_at_and_just_under_the_limit():
+    canvas = Canvas("cell")
+    canvas.box("met1", Box(0, 0, 415, 200))
+    assert checks.small_metal(canvas.layout, canvas.cell) == []
+    canvas.box("met1", Box(1000, 0, 1410, 200))
+    assert checks.small_metal(canvas.layout, canvas.cell) == ["met1 at (1000,0;1410,200) is 82000 nm2, under 83000"]
+
+
+def test_lone_gate_contact_is_small(devices):
+    device = Device("nfet_01v8", 0.42, 0.35, 1)
+    path = magic.generate([device], devices)[device]
+    layout = db.Layout()
+    layout.read(str(path))
+    assert any(item.startswith("met1") for item in checks.small_metal(layout, layout.top_cell()))
 
 
 def test_one_nm_off_grid(built):

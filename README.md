@@ -31,7 +31,7 @@ The Python packages the specification names (numpy, scipy, klayout and pytest) a
 ## Flow
 
 1. `make netlist` netlists each schematic in `xschem/` into `build/netlist/CELL.spice`. xschem writes a real top-level `.subckt` only with `lvs_netlist` set, and it needs `$HOME/.xschem`.
-2. `make layout` runs `python3 -m pickup`. It reads each cell's sizes from its netlist, draws every device the cells need in one Magic process into `build/devices/`, places and wires them with klayout.db and writes `build/gds/CELL.gds`. Each cell must then pass our own drawing checks (5 nm grid, port labels on metal, one closed guard ring on the body port) before signoff sees it.
+2. `make layout` runs `python3 -m pickup`. It reads each cell's sizes from its netlist, draws every device the cells need in one Magic process into `build/devices/`, places and wires them with klayout.db and writes `build/gds/CELL.gds`. Each cell must then pass our own drawing checks (5 nm grid, least metal area, port labels on metal, one closed guard ring on the body port) before signoff sees it.
 3. `signoff run signoff/pump.toml` judges DRC, LVS and extraction of every listed cell, and the specification's rows.
 
 Device sizes are written in one place, the schematic. A layout generator refuses a schematic that is not the cell its name says.
