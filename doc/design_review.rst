@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the pump's own table of the findings against the plan. For each finding it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. So far the project has built only the foundation of the layout library (device generation, the mirror and the guard ring), so no test, bench or run exists yet and the last column names what we still have to build.
+This is the pump's own table of the findings against the plan. For each finding it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. So far the project has built the layout library's device generation and its mirror, differential pair, switch and guard-ring cells. One bench runs, the input pair's source voltage of finding M8. For every other finding the last column names what we still have to build.
 
 Serious findings
 ----------------
@@ -125,8 +125,8 @@ The Design review of the pump plan leaves its minor findings unnumbered. We numb
    * - M8
      - A pfet_01v8_lvt input pair of W/L 1/1 at 5 nA puts its source at 0.948 V at ss, -20 C, above the lowest VOUT the output row allows.
      - minor
-     - The input pair is sized for that corner, so that its source stays below 0.9 V.
-     - Regulation bench at ss_cold, 0.45 V and 5 uA (not built yet).
+     - The input pair is sized for that corner, so that its source stays below 0.9 V. The amplifier's pair is ``diffpair_plvt_w3_l2_f8``, W/L 24/2 a side. The issue's example of W/L 8/2 (``diffpair_plvt_w2_l2_f4``) holds its source below 0.9 V with a 5 nA tail but not with the amplifier's least bias of 10 nA.
+     - The ``diffpair_tail`` bench on the extracted pairs, whose ``tail_v`` a project goal holds at or below 0.9 V in every corner (figures in the README), and later the regulation bench at ss_cold, 0.45 V and 5 uA (not built yet).
    * - M9
      - A 2 um nfet_01v8_lvt drain on a node at -0.6 V draws 3.3 uA at ff, 85 C.
      - minor

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import checks, magic, netlist, tech
-from .primitives import guardring, mirror
+from .primitives import diffpair, guardring, mirror, switch
 
 
 class CellError(ValueError):
@@ -18,7 +18,7 @@ class CellError(ValueError):
 class Recipe:
     name: str
     ports: list
-    body: str
+    bodies: list     # one port a guard ring
     devices: list = field(default_factory=list)
     draw: object = None   # paths of the devices -> Canvas
 
@@ -34,10 +34,27 @@ def recipe(cell, netlists):
         def draw(paths):
             return mirror.draw(sizes, paths[device], magic.geometry(paths[device], device), cell)
 
-        return Recipe(cell, subcircuit.ports, sizes.body, [device], draw)
+        return Recipe(cell, subcircuit.ports, [sizes.body], [device], draw)
+    if kind == "diffpair":
+        pair = diffpair.from_netlist(subcircuit)
+        device = pair.device
+
+        def draw(paths):
+            return diffpair.draw(pair, paths[device], magic.geometry(paths[device], device), cell).canvas
+
+        return Recipe(cell, subcircuit.ports, [pair.body], [device], draw)
+    if kind == "switch":
+        sizes = switch.from_netlist(subcircuit)
+        devices = sizes.devices
+
+        def draw(paths):
+            return switch.draw(sizes, [paths[device] for device in devices],
+                               [magic.geometry(paths[device], device) for device in devices], cell)
+
+        return Recipe(cell, subcircuit.ports, list(sizes.bodies), devices, draw)
     if kind == "guardring":
         ring = guardring.from_netlist(subcircuit)
-        return Recipe(cell, subcircuit.ports, ring.body, [], lambda paths: guardring.draw(ring))
+        return Recipe(cell, subcircuit.ports, [ring.body], [], lambda paths: guardring.draw(ring))
     raise CellError(f"{cell}: no generator draws '{kind}' cells")
 
 
@@ -54,13 +71,13 @@ def library_cells(config):
     return list(cells)
 
 
-def problems(canvas, ports, body):
-    """What our own drawing rules find in a drawn cell: grid, metal area, port labels and a closed guard ring."""
+def problems(canvas, ports, bodies):
+    """What our own drawing rules find in a drawn cell: grid, metal area, port labels and closed guard rings."""
     layout, cell = canvas.layout, canvas.cell
     found = checks.off_grid(layout, cell) + checks.small_metal(layout, cell) + checks.port_problems(layout, cell, ports)
     tap = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("tap"))))
-    found += checks.ring_problems(tap, "the guard ring's tap")
-    found += checks.tap_net_problems(layout, cell, body)
+    found += checks.ring_problems(tap, "the guard rings' tap", len(bodies))
+    found += checks.tap_net_problems(layout, cell, bodies)
     return found
 
 
@@ -72,7 +89,7 @@ def build(cells, netlists, devices, out):
     written = []
     for item in recipes:
         canvas = item.draw(paths)
-        found = problems(canvas, item.ports, item.body)
+        found = problems(canvas, item.ports, item.bodies)
         if found:
             raise CellError(f"{item.name}: " + "; ".join(found))
         target = out / f"{item.name}.gds"

@@ -69,39 +69,46 @@ def port_problems(layout, cell, ports):
     return problems
 
 
-def ring_problems(region, what):
-    """A closed ring merges into exactly one polygon with exactly one hole."""
+def ring_problems(region, what, count=1):
+    """Each closed ring merges into exactly one polygon with exactly one hole."""
     polygons = list(region.merged().each())
-    if len(polygons) != 1:
-        return [f"{what} is {len(polygons)} pieces, a ring is one"]
-    holes = polygons[0].holes()
-    if holes != 1:
-        return [f"{what} has {holes} holes, a closed ring has one"]
-    return []
+    if len(polygons) != count:
+        return [f"{what} is {len(polygons)} pieces, the cell has {count} ring{'s' if count > 1 else ''}"]
+    found = []
+    for polygon in polygons:
+        if polygon.holes() != 1:
+            found.append(f"{what} at {polygon.bbox()} has {polygon.holes()} holes, a closed ring has one")
+    return found
 
 
 CONDUCTORS = ["tap", "licon", "li", "mcon", "met1", "via1", "met2"]
 
 
-def tap_net_problems(layout, cell, body):
-    """All of the guard ring's tap must be one net, through its contacts and metal, named by the body port."""
-    if not body:
-        return ["no body port is named"]
+def connect(layout, cell, conductors, labelled=("li", "met1", "met2")):
+    """Nets of a stack of conductors, each joined to the next, named by the labels on the labelled metals."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    regions = [l2n.make_layer(layout.layer(*tech.layer(name)), name) for name in CONDUCTORS]
-    for lower, upper in zip(regions, regions[1:]):
-        l2n.connect(lower)
-        l2n.connect(lower, upper)
-    l2n.connect(regions[-1])
-    for metal in ("li", "met1", "met2"):
+    regions = {name: l2n.make_layer(layout.layer(*tech.layer(name)), name) for name in conductors}
+    for lower, upper in zip(conductors, conductors[1:]):
+        l2n.connect(regions[lower])
+        l2n.connect(regions[lower], regions[upper])
+    l2n.connect(regions[conductors[-1]])
+    for metal in labelled:
         labels = l2n.make_text_layer(layout.layer(*tech.layer(metal, tech.LABEL_DATATYPE)), metal + "_label")
-        l2n.connect(regions[CONDUCTORS.index(metal)], labels)
+        l2n.connect(regions[metal], labels)
     l2n.extract_netlist()
-    circuit = l2n.netlist().circuit_by_name(cell.name)
-    tap = regions[0]
-    nets = [net for net in circuit.each_net() if not l2n.shapes_of_net(net, tap, True).is_empty()]
-    if len(nets) != 1:
-        return [f"the tap is on {len(nets)} nets, a guard ring is one"]
-    if nets[0].name != body:
-        return [f"the tap's net is '{nets[0].name}', not the body port {body}"]
+    return l2n, regions, l2n.netlist().circuit_by_name(cell.name)
+
+
+def tap_net_problems(layout, cell, bodies):
+    """Each guard ring's tap is one net, through its contacts and metal, and the body ports name those nets."""
+    if not bodies:
+        return ["no body port is named"]
+    l2n, regions, circuit = connect(layout, cell, CONDUCTORS)
+    tap = regions["tap"]
+    names = sorted(net.name for net in circuit.each_net() if not l2n.shapes_of_net(net, tap, True).is_empty())
+    if len(names) != len(bodies):
+        return [f"the tap is on {len(names)} nets, the cell has {len(bodies)} body ports"]
+    if names != sorted(bodies):
+        return [f"the tap's nets are {', '.join(repr(name) for name in names)}, "
+                f"not the body ports {', '.join(sorted(bodies))}"]
     return []

@@ -47,6 +47,9 @@ class Box:
     def to_db(self):
         return db.Box(self.x0, self.y0, self.x1, self.y1)
 
+    def transformed(self, trans):
+        return Box.from_db(self.to_db().transformed(trans))
+
     @classmethod
     def from_db(cls, box):
         return cls(box.left, box.bottom, box.right, box.top)
@@ -73,12 +76,25 @@ def cut_positions(start, end, size, space):
 
 
 class Canvas:
-    def __init__(self, name, layout=None):
+    def __init__(self, name, layout=None, devices=None):
         self.layout = layout or db.Layout()
         self.layout.dbu = tech.DBU_UM
+        if self.layout.has_cell(name):
+            raise DrawError(f"cell {name} drawn twice")
         self.cell = self.layout.create_cell(name)
         self.ports = {}
-        self._devices = {}
+        self._devices = {} if devices is None else devices
+
+    def child(self, name):
+        """Another cell in the same layout, sharing the devices already read into it."""
+        return Canvas(name, self.layout, self._devices)
+
+    def instance(self, child, x=0, y=0, mirror=False):
+        """Places a child cell, mirrored top to bottom if asked; returns the transformation."""
+        check_grid(x, y)
+        trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, db.Vector(x, y))
+        self.cell.insert(db.CellInstArray(child.cell.cell_index(), trans))
+        return trans
 
     def index(self, name, datatype=None):
         return self.layout.layer(*tech.layer(name, datatype))

@@ -157,3 +157,21 @@ def transistors(subcircuit):
             raise NetlistError(f"{subcircuit.name}: {item.name} has m={multiplier}; draw fingers with nf instead")
         found.append(Transistor(item.name, item.device, *item.nets, item.parameters["w"], item.parameters["l"], int(fingers)))
     return found
+
+
+def dummies(devices):
+    """Devices with drain, gate and source on one net, and the rest."""
+    shorted = [item for item in devices if item.drain == item.gate == item.source]
+    return shorted, [item for item in devices if item not in shorted]
+
+
+def alike(devices, reference, where):
+    """Every device must have the reference's model, L, finger width and body."""
+    for item in devices:
+        if (item.model, item.length) != (reference.model, reference.length):
+            raise NetlistError(f"{where}: {item.name} is not a {reference.model} of L {reference.length}")
+        if abs(item.finger_width - reference.finger_width) > 1e-6:
+            raise NetlistError(f"{where}: {item.name} has fingers of {item.finger_width} um, "
+                               f"{reference.name} of {reference.finger_width} um")
+        if item.body != reference.body:
+            raise NetlistError(f"{where}: {item.name} has body {item.body}, not {reference.body}")

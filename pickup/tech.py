@@ -47,6 +47,10 @@ CUT_RULES = {
 WIDTH = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300}           # li.1, m1.1, m2.1, m3.1, m4.1
 SPACE = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300}           # li.3, m1.2, m2.2, m3.2, m4.2
 AREA = {"li": 56100, "met1": 83000, "met2": 67600, "met3": 240000, "met4": 240000}  # li.6, m1.6, m2.6, m3.6, m4.4a (nm2)
+# average current per um of met1 or met2 width, and per via1 cut, at Tj 90 C
+# (DCCURRENTDENSITY in the kit's technology LEF for sky130_fd_sc_hd)
+STRAP_CURRENT_UA_PER_UM = 2800
+VIA1_CURRENT_UA = 290
 # metal wider than 3 um needs more room to its neighbours
 WIDE_METAL = 3000
 WIDE_SPACE = {"met1": 280, "met2": 280}                                             # m1.3ab, m2.3ab

@@ -23,7 +23,7 @@ def test_closed_ring_on_its_port(case, tmp_path):
         polygons = list(region(layout, top, name).merged().each())
         assert len(polygons) == 1 and polygons[0].holes() == 1, name
     port = netlist.read(NETLISTS / f"{case}.spice", case).ports[0]
-    assert checks.tap_net_problems(layout, top, port) == []
+    assert checks.tap_net_problems(layout, top, [port]) == []
     nwell = region(layout, top, "nwell")
     assert nwell.is_empty() == case.startswith("guardring_ptap")
 
@@ -70,17 +70,20 @@ def test_gap_of_one_grid_step_is_open():
     x = drawn.tap.x0 + 1000
     cut = db.Region(db.Box(x, drawn.inner.y1, x + tech.GRID, drawn.tap.y1))
     assert checks.ring_problems(tap, "tap") == []
-    assert checks.ring_problems(tap - cut, "tap") == ["tap has 0 holes, a closed ring has one"]
+    found = checks.ring_problems(tap - cut, "tap")
+    assert len(found) == 1 and found[0].endswith("has 0 holes, a closed ring has one")
 
 
 def test_two_rings_are_two_pieces():
     canvas, drawn = ring()
     tap = region(canvas.layout, canvas.cell, "tap")
-    assert checks.ring_problems(tap + tap.moved(10000, 0), "tap") == ["tap is 2 pieces, a ring is one"]
+    assert checks.ring_problems(tap + tap.moved(10000, 0), "tap") == ["tap is 2 pieces, the cell has 1 ring"]
+    assert checks.ring_problems(tap + tap.moved(10000, 0), "tap", 2) == []
+    assert checks.ring_problems(tap, "tap", 2) == ["tap is 1 pieces, the cell has 2 rings"]
 
 
 def test_ring_without_contacts_is_not_on_its_port():
     canvas, drawn = ring()
     canvas.cell.shapes(canvas.index("mcon")).clear()
-    assert checks.tap_net_problems(canvas.layout, canvas.cell, "B") == ["the tap's net is '', not the body port B"]
-    assert checks.tap_net_problems(canvas.layout, canvas.cell, "") == ["no body port is named"]
+    assert checks.tap_net_problems(canvas.layout, canvas.cell, ["B"]) == ["the tap's nets are '', not the body ports B"]
+    assert checks.tap_net_problems(canvas.layout, canvas.cell, []) == ["no body port is named"]

@@ -38,6 +38,11 @@ def cut_row(canvas, cut, area, along_x):
     return canvas.cuts(cut, strip)
 
 
+def reach(kind, clearance=CLEARANCE, width=RING_WIDTH):
+    """How far a ring's outermost shape lies outside the content it encloses."""
+    return tech.snap_up(clearance) + width + (tech.NWELL_OVER_NTAP if kind == "ntap" else tech.IMPLANT_OVER_TAP)
+
+
 def guardring(canvas, content, kind, clearance=CLEARANCE, width=RING_WIDTH):
     """Draws a ring around content; the n-tap ring's n-well also covers everything inside it."""
     if kind not in KINDS:

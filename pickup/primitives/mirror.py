@@ -50,8 +50,7 @@ def from_netlist(subcircuit):
     """The mirror a schematic describes: one diode-connected input, one output, dummies shorted to the source."""
     where = subcircuit.name
     devices = netlist.transistors(subcircuit)
-    dummies = [item for item in devices if item.drain == item.gate == item.source]
-    active = [item for item in devices if item not in dummies]
+    dummies, active = netlist.dummies(devices)
     inputs = [item for item in active if item.drain == item.gate]
     outputs = [item for item in active if item.drain != item.gate]
     if len(inputs) != 1 or len(outputs) != 1:
@@ -60,14 +59,7 @@ def from_netlist(subcircuit):
     reference, output = inputs[0], outputs[0]
     if output.gate != reference.gate or output.source != reference.source:
         raise netlist.NetlistError(f"{where}: {output.name} does not share {reference.name}'s gate and source")
-    for item in devices:
-        if (item.model, item.length) != (reference.model, reference.length):
-            raise netlist.NetlistError(f"{where}: {item.name} is not a {reference.model} of L {reference.length}")
-        if abs(item.finger_width - reference.finger_width) > 1e-6:
-            raise netlist.NetlistError(f"{where}: {item.name} has fingers of {item.finger_width} um, "
-                                       f"{reference.name} of {reference.finger_width} um")
-        if item.body != reference.body:
-            raise netlist.NetlistError(f"{where}: {item.name} has body {item.body}, not {reference.body}")
+    netlist.alike(devices, reference, where)
     if sum(item.fingers for item in dummies) != 2 or any(item.source != reference.source for item in dummies):
         raise netlist.NetlistError(f"{where}: a mirror has two dummy fingers shorted to {reference.source}")
     if reference.fingers % 2 or output.fingers % reference.fingers:

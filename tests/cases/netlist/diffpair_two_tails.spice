@@ -1,0 +1,6 @@
+.subckt diffpair_two_tails INA INB DA DB TAIL B
+XM1 DA INA TAIL B sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=4 m=1
+XM2 DB INB B B sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=4 m=1
+XM3 TAIL TAIL TAIL B sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=2 m=1
+XM4 TAIL TAIL TAIL B sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=2 m=1
+.ends
