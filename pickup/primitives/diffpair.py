@@ -135,10 +135,8 @@ def draw(pair, path, geometry, name=None):
     top = max(bus.y1 for bus in routed[0][1].buses.values())
     transforms = [canvas.instance(routed[0][0]),
                   canvas.instance(routed[1][0], 0, 2 * top + row.RAIL_SPACE, mirror=True)]
-    placed = []
-    for (child, item), trans in zip(routed, transforms):
-        boxes = {net: box.transformed(trans) for net, box in {**item.rails, **item.buses}.items()}
-        placed.append(boxes)
+    placed = [{net: box.transformed(trans) for net, box in {**item.rails, **item.buses}.items()}
+              for (child, item), trans in zip(routed, transforms)]
 
     for net, xs in columns.items():
         low, high = sorted(((placed[0][net].y0 + placed[0][net].y1) // 2, (placed[1][net].y0 + placed[1][net].y1) // 2))
