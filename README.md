@@ -59,7 +59,7 @@ A mirror is one row of fingers on a shared diffusion. Fingers pair up on a share
 
 A differential pair is drawn in two rows, ABBA over BAAB, counted in drain-sharing pairs of fingers. The second row is mirrored above the first, so the two rows' gate buses face each other across a channel, and each row has a dummy finger on the tail at both ends. Each row holds as many A pairs as B pairs, and the second row is the first with A and B exchanged, so the two devices share a centroid in both directions. We chose two rows over one row of ABBA at every finger count. In one row both of A's outer pairs sit beside the dummies and both of B's sit inside, while in two rows each device has as many pairs at the ends of a row as the other. At 8, 16, 24 and 32 fingers a side the second-order gradient terms cancel as well, and at the other counts only the cross term of x and y is left. A side therefore needs a multiple of 4 fingers, from 4 to 32, and the generator refuses any other count.
 
-Each row's drains and tail run on metal2 rails below it and its gates on two metal2 buses above it, reached from each gate pad by a metal1 stub. The first row puts A's drain rail and gate bus nearest the devices, the second puts B's, so each side has the same length of wire and the same number of vias. Metal3 links at the sides join the two rows' rails and buses, the tail at both sides.
+Each row's drains and tail run on metal2 rails below it and its gates on two metal2 buses above it, reached from each gate pad by a metal1 stub. The first row puts A's drain rail and gate bus nearest the devices, the second puts B's, so each side has the same length of wire and the same number of vias. Metal3 links at the sides join the two rows' rails and buses, the tail at both sides. Magic's extraction agrees. In `signoff extract signoff/pump.toml diffpair_plvt_w3_l2_f8`, DA and DB each have 2.42 fF of wiring capacitance to the well and 5.33 fF to the tail, and INA and INB each 5.44 fF to the well and 3.04 fF to the tail.
 
 A switch is one row of fingers with source and drain contacts alternating, its gates on a metal1 bus and its source and drain on metal2 straps below the row. A strap is made as wide as the switch's current needs at 2.8 mA per um of metal width, and never narrower than a rail. A contact between two fingers carries two fingers' share through one via1, which may carry 0.29 mA, so a switch whose current needs more is refused and needs more fingers. Both limits are the kit's average-current figures at 90 C, stated once in `pickup/tech.py`, and we hold a switch's largest current to them, not its average. The transmission gate puts its PMOS, in its own n-tap ring, to the right of its NMOS in its p-tap ring, on the same two straps.
 
