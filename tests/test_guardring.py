@@ -87,3 +87,10 @@ def test_ring_without_contacts_is_not_on_its_port():
     canvas.cell.shapes(canvas.index("mcon")).clear()
     assert checks.tap_net_problems(canvas.layout, canvas.cell, ["B"]) == ["the tap's nets are '', not the body ports B"]
     assert checks.tap_net_problems(canvas.layout, canvas.cell, []) == ["no body port is named"]
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_reach_is_the_drawn_outline(kind):
+    content = Box(0, 0, 2000, 1000)
+    drawn = guardring.guardring(Canvas("ring"), content, kind)
+    assert (content.x0 - drawn.outline.x0, drawn.outline.x1 - content.x1) == (guardring.reach(kind),) * 2

@@ -56,6 +56,8 @@ def test_strap_one_grid_step_too_narrow_is_refused():
 
 def test_strap_never_under_a_rail():
     assert wide(0, current=10).strap_width == 300
+    assert wide(300, current=10).problems() == []
+    assert wide(295, current=10).problems() == ["a 295 nm strap cannot hold its via1 pads, a rail is 300 nm"]
 
 
 def test_contact_current_at_and_just_over_a_via():

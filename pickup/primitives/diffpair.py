@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .. import netlist
-from ..draw import Box, Canvas, DrawError
+from ..draw import Canvas, DrawError
 from ..magic import Device, number_name
 from . import guardring, row
 from .mirror import CODES

@@ -10,7 +10,6 @@ from ..magic import Device, number_name
 from . import guardring, row
 from .mirror import CODES
 
-MODELS = {code: model for model, code in CODES.items()}
 NAME = re.compile(r"^switch_(?:(tg)_)?(n|nlvt|p|plvt)(?:_(p|plvt))?_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)_f(\d+)_i(\d+(?:p\d+)?)$")
 # from the NMOS ring's implant to the PMOS ring's n-well in a transmission gate
 RING_GAP = 400
@@ -55,6 +54,8 @@ class Switch:
         """What the current asks of the straps and of each contact's via1."""
         found = []
         least = least_strap(self.current)
+        if self.strap_width < row.RAIL_WIDTH:
+            found.append(f"a {self.strap_width} nm strap cannot hold its via1 pads, a rail is {row.RAIL_WIDTH} nm")
         if self.strap_width < least:
             found.append(f"a {self.strap_width} nm strap carries {self.strap_width * tech.STRAP_CURRENT_UA_PER_UM / 1000:g} uA, "
                          f"the switch carries {self.current:g} uA and needs {least} nm")
@@ -114,7 +115,7 @@ def draw(switch, paths, geometries, name=None):
         raise DrawError(f"{switch.name}: " + "; ".join(found))
     canvas = Canvas(switch.name)
     widths = {net: switch.strap_width for net in switch.terminals}
-    rails, buses, x = None, [], 0
+    rails, x = None, 0
     for index, (device, path, geometry) in enumerate(zip(switch.devices, paths, geometries)):
         gate = switch.gates[index]
         child = canvas.child(f"{switch.name}_{device.model}")
