@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import checks, magic, netlist, tech
-from .primitives import diffpair, guardring, mirror, switch
+from .primitives import caparray, diffpair, guardring, mirror, switch
 
 
 class CellError(ValueError):
@@ -18,9 +18,11 @@ class CellError(ValueError):
 class Recipe:
     name: str
     ports: list
-    bodies: list     # one port a guard ring
+    bodies: list     # the nets of every tap
     devices: list = field(default_factory=list)
     draw: object = None   # paths of the devices -> Canvas
+    rings: int = 0        # closed tap rings; 0 takes one a body
+    strips: int = 0       # straight tap strips besides the rings
 
 
 def recipe(cell, netlists):
@@ -52,6 +54,20 @@ def recipe(cell, netlists):
                                [magic.geometry(paths[device], device) for device in devices], cell)
 
         return Recipe(cell, subcircuit.ports, list(sizes.bodies), devices, draw)
+    if kind == "caparray":
+        array = caparray.from_netlist(subcircuit)
+        columns = caparray.choose_columns(array)
+        devices = array.devices(columns)
+
+        def draw(paths):
+            geometries = [magic.geometry(paths[device], device) for device in devices]
+            return caparray.draw(array, [paths[device] for device in devices], geometries, cell, columns).canvas
+
+        rows = sum(array.counts) // columns + 2
+        tops = sorted({capacitor.top for capacitor in array.capacitors} - {caparray.BODY}) if array.part == "plvt" else []
+        # a row's tap strip, and a varactor's channel of n-tap under each unit
+        strips = rows * (1 + (columns + 2 if array.per_unit else 0)) if devices else 0
+        return Recipe(cell, subcircuit.ports, [caparray.BODY] + tops, devices, draw, rings=1, strips=strips)
     if kind == "guardring":
         ring = guardring.from_netlist(subcircuit)
         return Recipe(cell, subcircuit.ports, [ring.body], [], lambda paths: guardring.draw(ring))
@@ -71,12 +87,16 @@ def library_cells(config):
     return list(cells)
 
 
-def problems(canvas, ports, bodies):
+def problems(canvas, ports, bodies, rings=0, strips=0):
     """What our own drawing rules find in a drawn cell: grid, metal area, port labels and closed guard rings."""
     layout, cell = canvas.layout, canvas.cell
     found = checks.off_grid(layout, cell) + checks.small_metal(layout, cell) + checks.port_problems(layout, cell, ports)
-    tap = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("tap"))))
-    found += checks.ring_problems(tap, "the guard rings' tap", len(bodies))
+    tap = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("tap")))).merged()
+    closed = db.Region([polygon for polygon in tap.each() if polygon.holes()])
+    straight = tap.count() - closed.count()
+    if straight != strips:
+        found.append(f"the tap has {straight} pieces besides its rings, the cell has {strips} tap strips")
+    found += checks.ring_problems(closed if strips else tap, "the guard rings' tap", rings or len(bodies))
     found += checks.tap_net_problems(layout, cell, bodies)
     return found
 
@@ -89,7 +109,7 @@ def build(cells, netlists, devices, out):
     written = []
     for item in recipes:
         canvas = item.draw(paths)
-        found = problems(canvas, item.ports, item.bodies)
+        found = problems(canvas, item.ports, item.bodies, item.rings, item.strips)
         if found:
             raise CellError(f"{item.name}: " + "; ".join(found))
         target = out / f"{item.name}.gds"

@@ -29,8 +29,9 @@ class Device:
     fingers: int = 1
 
     def __post_init__(self):
-        if self.model not in tech.MODELS:
-            raise DeviceError(f"model '{self.model}' is not allowed; the specification allows {', '.join(tech.MODELS)}")
+        if self.model not in tech.MODELS + tech.VARACTORS:
+            allowed = ", ".join(tech.MODELS + tech.VARACTORS)
+            raise DeviceError(f"model '{self.model}' is not allowed; the specification allows {allowed}")
         if not isinstance(self.fingers, int) or self.fingers < 1:
             raise DeviceError(f"{self.model}: {self.fingers} fingers; a device needs a whole number of at least 1")
         if self.length < tech.MIN_LENGTH_UM - 1e-9:
@@ -51,6 +52,10 @@ class Device:
     def is_pmos(self):
         return self.model.startswith("pfet")
 
+    @property
+    def is_varactor(self):
+        return self.model in tech.VARACTORS
+
 
 def script(devices, folder):
     lines = ["drc off"]
@@ -66,6 +71,8 @@ def script(devices, folder):
             "dict set parameters guard 0",
             "dict set parameters topc 1",
             "dict set parameters botc 0",
+            # no metal1 shield over a varactor's gate, which would come too close to its gate pad
+            *(["dict set parameters gshield 0"] if device.is_varactor else []),
             f"{generator}_draw $parameters",
             f"gds write {Path(folder) / (device.name + '.gds')}",
         ]
@@ -118,7 +125,8 @@ def geometry(path, device):
     layout.read(str(path))
     top = layout.top_cell()
     metal = layout.layer(*tech.layer("met1"))
-    diffusion_layer = layout.layer(*tech.layer("diff"))
+    # a varactor's channel is n-tap in its n-well
+    diffusion_layer = layout.layer(*tech.layer("tap" if device.is_varactor else "diff"))
     diffusion = Box.from_db(db.Region(top.begin_shapes_rec(diffusion_layer)).bbox())
     contacts, gates = [], []
     for polygon in db.Region(top.begin_shapes_rec(metal)).merged().each():

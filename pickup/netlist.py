@@ -41,6 +41,11 @@ class Subcircuit:
     name: str
     ports: list
     instances: list = field(default_factory=list)
+    below_ground: set = field(default_factory=set)   # nets the schematic marks as swinging below VSS
+
+
+# a schematic's code block marks nets that swing below ground with this comment
+MARK = re.compile(r"^\*\s*below_ground\b(.*)$", re.IGNORECASE)
 
 
 def lines_of(text, path):
@@ -48,7 +53,7 @@ def lines_of(text, path):
     joined = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
-        if not line or line.startswith("*"):
+        if not line or (line.startswith("*") and not MARK.match(line)):
             continue
         if line.startswith("+"):
             if not joined:
@@ -64,6 +69,13 @@ def parse(text, path="netlist"):
     current = None
     for number, line in lines_of(text, path):
         where = f"{path}:{number}"
+        mark = MARK.match(line)
+        if mark:
+            nets = mark.group(1).split()
+            if current is None or not nets:
+                raise NetlistError(f"{where}: a below_ground mark needs nets, inside a .subckt")
+            current.below_ground.update(nets)
+            continue
         tokens = line.split()
         keyword = tokens[0].lower()
         if keyword == ".subckt":
@@ -90,6 +102,11 @@ def parse(text, path="netlist"):
             raise NetlistError(f"{where}: '{tokens[0]}' is not a subcircuit instance")
     if current is not None:
         raise NetlistError(f"{path}: .subckt {current.name} has no .ends")
+    for subcircuit in subcircuits.values():
+        unknown = subcircuit.below_ground - set(subcircuit.ports) - {net for item in subcircuit.instances for net in item.nets}
+        if unknown:
+            raise NetlistError(f"{path}: {subcircuit.name} marks {', '.join(sorted(unknown))} below ground, "
+                               f"and no port or device has that net")
     return subcircuits
 
 

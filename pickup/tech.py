@@ -28,6 +28,7 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "capm": (89, 44),
 }
 LABEL_DATATYPE = 5
 PIN_DATATYPE = 16
@@ -68,8 +69,18 @@ NWELL_WIDTH = 840          # nwell.1
 NWELL_SPACE = 1270         # nwell.2a
 LATCHUP_TAP_DISTANCE = 15000  # LU.2, LU.3
 
+# MIM capacitor (cap_mim_m3_1): capm over a met3 bottom plate, met4 top plate through via3
+CAPM_WIDTH = 1000          # capm.1
+CAPM_SPACE = 840           # capm.2a
+PLATE_SPACE = 1200         # capm.2b, between bottom plates, and from a bottom plate to other met3
+PLATE_OVER_CAPM = 140      # capm.3
+VIA3_FROM_CAPM = 140       # capm.4 inside, capm.5 outside
+VIA2_FROM_CAPM = 100       # capm.8 in Magic's rules; no via2 lies under capm
+
 # devices the specification allows
 MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
+# the MOS varactor, a capacitor part under a MIM
+VARACTORS = ("cap_var_lvt",)
 MIN_LENGTH_UM = 0.35       # the specification's shortest channel
 MIN_WIDTH_UM = 0.42        # the generators' wmin, the kit's narrowest finger
 KIT_PREFIX = "sky130_fd_pr__"

@@ -1,0 +1,526 @@
+"""Common-centroid arrays of MIM units, with a MOS part under each unit if asked, inside a ring of dummy units."""
+
+import re
+from dataclasses import dataclass
+
+from .. import netlist, tech
+from ..draw import Box, Canvas, DrawError
+from ..magic import Device, number_name
+from . import guardring
+
+PARTS = {"mim": None, "nlvt": "nfet_01v8_lvt", "plvt": "pfet_01v8_lvt", "varlvt": "cap_var_lvt"}
+NAME = re.compile(r"^caparray_(mim|nlvt|plvt|varlvt)_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)_c(\d+(?:x\d+)*)$")
+# the ring, the dummies, an nfet part's diffusion and a varactor's well sit on this port
+BODY = "VSS"
+
+# metal1 strip along the bottom of each row, over the row's tap
+STRIP = 290
+# met2 strip along the top of each row, joining the bottom plate to the gates
+BOTTOM_STRIP = 370
+# from a used unit's capm to its end dummy's, where two bottom plates meet
+END_GAP = 2 * tech.PLATE_OVER_CAPM + tech.PLATE_SPACE
+# the end dummy's plate reaches this far outward, to hold the via3 that ties its plates together
+DUMMY_MARGIN = 450
+# the generators' lvtn: inside the diffusion's ends, past its sides
+LVTN_INSIDE = 110
+LVTN_OVER = 180
+TRUNK = 500
+VARACTOR_WELL_OVER_POLY = 150   # varac.5
+# an end dummy's tie sits this far above its top plate's lower edge, with met2 this far past its via2
+TIE_HEIGHT = 400
+TIE_OVER_VIA2 = 85
+TRUNK_SPACE = 300
+TAP_TO_DIFFUSION = tech.DIFFTAP_SPACE
+# from the top of an nfet's poly to the next row's tap
+POLY_TO_TAP = 270
+# from the top of a pfet's n-well to the next row's n-tap
+WELL_TO_TAP = tech.NWELL_SPACE + tech.NWELL_OVER_NTAP
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    top: str       # MIM top plate, met4
+    bottom: str    # MIM bottom plate, met3, and the MOS part's gate
+    units: int
+
+
+def arrangements(counts):
+    """Row widths that keep every capacitor in whole rows, symmetric about the array's middle row or rows."""
+    found = []
+    for columns in range(2, min(counts) + 1):
+        if any(count % columns for count in counts):
+            continue
+        if sum((count // columns) % 2 for count in counts) > 1:
+            continue
+        found.append(columns)
+    return found
+
+
+def order(rows):
+    """The capacitor of each used row, bottom to top: a palindrome, so each capacitor's centroid is the array's."""
+    half = []
+    for index, count in enumerate(rows):
+        half += [((step + 0.5) / (count // 2), index) for step in range(count // 2)]
+    half = [index for _, index in sorted(half)]
+    middle = [index for index, count in enumerate(rows) if count % 2]
+    if len(middle) > 1:
+        raise DrawError(f"rows {rows}: two capacitors with an odd row count cannot share the middle")
+    return half + middle + half[::-1]
+
+
+@dataclass(frozen=True)
+class Array:
+    part: str              # mim, nlvt, plvt or varlvt
+    width: float           # capm of one unit, um
+    length: float
+    capacitors: tuple
+    finger: tuple = None   # W and L of the MOS part under one unit, um
+    below_ground: frozenset = frozenset()
+
+    def __post_init__(self):
+        if self.part not in PARTS:
+            raise DrawError(f"part '{self.part}' is not one of {', '.join(PARTS)}")
+        if not 1 <= len(self.capacitors) <= 2:
+            raise DrawError(f"an array holds one or two capacitors, not {len(self.capacitors)}")
+        for what, value in (("width", self.width), ("length", self.length)):
+            if tech.nm(value) < tech.CAPM_WIDTH:
+                raise DrawError(f"a unit's capm {what} of {value} um is under capm.1's {tech.CAPM_WIDTH / 1000} um")
+        if (self.finger is None) != (self.part == "mim"):
+            raise DrawError(f"a {self.part} array {'needs' if self.finger is None else 'has no'} MOS part")
+        nets = [net for capacitor in self.capacitors for net in (capacitor.top, capacitor.bottom)]
+        for capacitor in self.capacitors:
+            if capacitor.top == capacitor.bottom or BODY == capacitor.bottom:
+                raise DrawError(f"a capacitor from {capacitor.top} to {capacitor.bottom} is shorted or has its "
+                                f"bottom plate on {BODY}")
+        if len(set(nets)) != len(nets) and len(self.capacitors) > 1:
+            raise DrawError(f"two capacitors share a net among {', '.join(nets)}")
+        self.refuse_below_ground()
+        if not arrangements(self.counts):
+            raise DrawError(f"unit counts {self.counts} leave no row width of at least 2 that keeps each capacitor "
+                            f"in whole rows about the middle")
+
+    def refuse_below_ground(self):
+        # a MOS part's diffusion or n-well on a net below VSS would forward-bias into the substrate
+        if self.part == "mim":
+            return
+        for capacitor in self.capacitors:
+            if self.part == "nlvt" and capacitor.top != BODY:
+                raise DrawError(f"an nfet part's source, drain and body sit in the substrate, so its capacitor's top "
+                                f"plate must be {BODY}, not {capacitor.top}")
+            if self.part == "varlvt" and capacitor.top != BODY:
+                raise DrawError(f"a varactor part's n-well sits at {BODY}, so its capacitor's top plate must be "
+                                f"{BODY}, not {capacitor.top}")
+            if capacitor.top in self.below_ground:
+                raise DrawError(f"{self.model} part: its {'n-well and ' if self.part == 'plvt' else ''}diffusion "
+                                f"would sit on {capacitor.top}, which the schematic marks as going below ground; "
+                                f"use a MIM alone there")
+
+    @property
+    def model(self):
+        return PARTS[self.part]
+
+    @property
+    def counts(self):
+        return [capacitor.units for capacitor in self.capacitors]
+
+    @property
+    def name(self):
+        counts = "x".join(str(count) for count in self.counts)
+        return f"caparray_{self.part}_w{number_name(self.width)}_l{number_name(self.length)}_c{counts}"
+
+    @property
+    def per_unit(self):
+        # the varactor generator gives each finger a well of its own, so each unit gets its own device
+        return self.part == "varlvt"
+
+    def devices(self, columns):
+        """The row's MOS part, one finger a unit, and the end dummy's; a varactor's one device serves both."""
+        if self.finger is None:
+            return []
+        width, length = self.finger
+        if self.per_unit:
+            return [Device(self.model, width, length, 1)]
+        return [Device(self.model, width, length, columns), Device(self.model, width, length, 1)]
+
+
+def from_netlist(subcircuit):
+    """The array a schematic describes: one MIM instance a capacitor, and one MOS instance under it if any."""
+    where = subcircuit.name
+    match = NAME.match(where)
+    if not match:
+        raise netlist.NetlistError(f"'{where}' is not caparray_PART_wW_lL_cCOUNTS")
+    part = match.group(1)
+    mims = [item for item in subcircuit.instances if item.device == "cap_mim_m3_1"]
+    parts = [item for item in subcircuit.instances if item not in mims]
+    capacitors, finger = [], None
+    for mim in mims:
+        for key in ("w", "l"):
+            if key not in mim.parameters:
+                raise netlist.NetlistError(f"{where}: {mim.name} has no {key.upper()}")
+        if (mim.parameters["w"], mim.parameters["l"]) != (float(match.group(2).replace("p", ".")),
+                                                           float(match.group(3).replace("p", "."))):
+            raise netlist.NetlistError(f"{where}: {mim.name} is not a unit of the name's size")
+        units = mim.parameters.get("m", 1.0)
+        if units != int(units) or len(mim.nets) != 2:
+            raise netlist.NetlistError(f"{where}: {mim.name} needs two plates and a whole m")
+        capacitors.append(Capacitor(mim.nets[0], mim.nets[1], int(units)))
+    if part == "mim" and parts:
+        raise netlist.NetlistError(f"{where}: a MIM-only array holds {', '.join(item.name for item in parts)}")
+    if part == "varlvt":
+        finger = varactors(where, parts, capacitors)
+    elif part != "mim":
+        transistors = netlist.transistors(subcircuit.__class__(where, subcircuit.ports, parts))
+        if len(transistors) != len(capacitors):
+            raise netlist.NetlistError(f"{where}: {len(capacitors)} capacitors need one MOS part each, "
+                                       f"found {len(transistors)}")
+        for capacitor, item in zip(capacitors, transistors):
+            if item.model != PARTS[part]:
+                raise netlist.NetlistError(f"{where}: {item.name} is a {item.model}, the name asks for {PARTS[part]}")
+            lower = {item.drain, item.source, item.body}
+            if item.gate != capacitor.bottom or lower != {capacitor.top}:
+                raise netlist.NetlistError(f"{where}: {item.name} must have its gate on {capacitor.bottom} and its "
+                                           f"drain, source and body on {capacitor.top}")
+            if item.fingers != capacitor.units:
+                raise netlist.NetlistError(f"{where}: {item.name} has {item.fingers} fingers for "
+                                           f"{capacitor.units} units")
+            size = (round(item.finger_width, 3), item.length)
+            if finger not in (None, size):
+                raise netlist.NetlistError(f"{where}: the MOS parts differ in size")
+            finger = size
+    array = Array(part, float(match.group(2).replace("p", ".")), float(match.group(3).replace("p", ".")),
+                  tuple(capacitors), finger, frozenset(subcircuit.below_ground))
+    nets = {net for capacitor in capacitors for net in (capacitor.top, capacitor.bottom)} | {BODY}
+    if set(subcircuit.ports) != nets:
+        raise netlist.NetlistError(f"{where}: ports {subcircuit.ports} are not the plates and {BODY}")
+    if array.name != where:
+        raise netlist.NetlistError(f"{where}: the schematic describes {array.name}")
+    return array
+
+
+def varactors(where, parts, capacitors):
+    """One cap_var_lvt instance under each capacitor: gate on the bottom plate, well and substrate on the top."""
+    if len(parts) != len(capacitors):
+        raise netlist.NetlistError(f"{where}: {len(capacitors)} capacitors need one varactor each, found {len(parts)}")
+    finger = None
+    for capacitor, item in zip(capacitors, parts):
+        if item.device != PARTS["varlvt"] or len(item.nets) != 3:
+            raise netlist.NetlistError(f"{where}: {item.name} is a {item.model}, the name asks for {PARTS['varlvt']}")
+        for key in ("w", "l"):
+            if key not in item.parameters:
+                raise netlist.NetlistError(f"{where}: {item.name} has no {key.upper()}")
+        gate, well, substrate = item.nets
+        if gate != capacitor.bottom or {well, substrate} != {capacitor.top}:
+            raise netlist.NetlistError(f"{where}: {item.name} must have its gate on {capacitor.bottom} and its well "
+                                       f"and substrate on {capacitor.top}")
+        if item.parameters.get("m", 1.0) != capacitor.units:
+            raise netlist.NetlistError(f"{where}: {item.name} has m={item.parameters.get('m', 1.0):g} for "
+                                       f"{capacitor.units} units")
+        size = (item.parameters["w"], item.parameters["l"])
+        if finger not in (None, size):
+            raise netlist.NetlistError(f"{where}: the varactors differ in size")
+        finger = size
+    return finger
+
+
+@dataclass
+class Band:
+    """Heights inside one row, from the bottom of its band, in nm."""
+    pitch: int
+    capm: int           # bottom of the capm
+    strip: Box          # met1 strip, x to be set
+    bottom: Box         # met2 strip, x to be set
+    diffusion: int = 0  # bottom of the MOS part's diffusion
+
+
+def band(array, geometry):
+    """Where a row's parts sit, and the row pitch that the MIM's plate spacing and the MOS part need."""
+    length = tech.nm(array.length)
+    pitch = length + END_GAP
+    strip = Box(0, 0, 1, STRIP)
+    if geometry is None:
+        # near the top of the plate, clear of the end dummies' ties at the bottom
+        capm = END_GAP // 2
+        middle = capm + length - tech.CUT_RULES["via2"]["size"] // 2
+        bottom = Box(0, middle - BOTTOM_STRIP // 2, 1, middle - BOTTOM_STRIP // 2 + BOTTOM_STRIP)
+        return Band(pitch, capm, strip, bottom)
+    diffusion = STRIP + TAP_TO_DIFFUSION
+    lift = diffusion - geometry.diffusion.y0
+    pads = [box.moved(0, lift) for box in geometry.gates]
+    middle = tech.snap_down((pads[0].y0 + pads[0].y1) // 2)
+    bottom = Box(0, middle - BOTTOM_STRIP // 2, 1, middle - BOTTOM_STRIP // 2 + BOTTOM_STRIP)
+    if array.part == "plvt":
+        needed = geometry.bbox.y1 + lift + WELL_TO_TAP
+    else:
+        needed = geometry.bbox.y1 + lift + POLY_TO_TAP
+    if needed > pitch:
+        # one grid step more, for the generator's rounding of the device's outline
+        most = (tech.nm(array.finger[0]) - (needed - pitch) - tech.GRID) / 1000
+        raise DrawError(f"{array.name}: a MOS part {array.finger[0]} um wide needs a row pitch of {needed} nm, "
+                        f"the unit's plates give {pitch} nm; make it at most {most:.3f} um wide")
+    # the plate must hold the via2 over the bottom strip
+    via = tech.CUT_RULES["via2"]
+    reach = via["size"] // 2 + via["above"][1] + tech.PLATE_OVER_CAPM
+    capm = min(max(END_GAP // 2, middle + reach - length - 2 * tech.PLATE_OVER_CAPM), middle - reach + 2 * tech.PLATE_OVER_CAPM)
+    capm = tech.snap_down(capm)
+    if capm + length + tech.PLATE_OVER_CAPM < middle + via["size"] // 2 + via["above"][1] or \
+            capm - tech.PLATE_OVER_CAPM > middle - via["size"] // 2 - via["above"][1]:
+        raise DrawError(f"{array.name}: the bottom strip at {middle} nm lies outside a plate of {length} nm")
+    return Band(pitch, capm, strip, bottom, diffusion)
+
+
+def unit_cell(canvas, name, width, length):
+    """capm with its via3 array and met4 top plate; the bottom plate belongs to the row."""
+    unit = canvas.child(name)
+    unit.box("capm", Box(0, 0, width, length))
+    inside = Box(0, 0, width, length).grown(-tech.VIA3_FROM_CAPM)
+    unit.cuts("via3", inside)
+    cuts = [Box.from_db(shape.bbox()) for shape in unit.cell.shapes(unit.index("via3")).each()]
+    first = cuts[0]
+    for cut in cuts[1:]:
+        first = first.union(cut)
+    top = first.grown(tech.CUT_RULES["via3"]["above"][0])
+    unit.box("met4", top)
+    return unit, top
+
+
+@dataclass
+class Drawn:
+    canvas: Canvas
+    columns: int
+    rows: list          # capacitor index of each used row, bottom to top
+    units: dict         # capacitor index, or None for a dummy -> capm boxes
+    outline: Box
+
+
+def choose_columns(array):
+    """The row width whose array is nearest square."""
+    total = sum(array.counts)
+    pitch_x = tech.nm(array.width) + tech.CAPM_SPACE
+    pitch_y = tech.nm(array.length) + END_GAP
+
+    def squareness(columns):
+        width = columns * pitch_x + 2 * pitch_x
+        height = (total // columns + 2) * pitch_y
+        return (max(width, height) / min(width, height), columns)
+
+    return min(arrangements(array.counts), key=squareness)
+
+
+def draw(array, paths=None, geometries=None, name=None, columns=None):
+    """The array's cell; paths and geometries are those of array.devices(columns), in that order."""
+    if name is not None and name != array.name:
+        raise DrawError(f"cell {name} holds the schematic of {array.name}")
+    width, length = tech.nm(array.width), tech.nm(array.length)
+    pitch_x = width + tech.CAPM_SPACE
+    row_geometry = geometries[0] if geometries else None
+    if (array.part == "mim") != (row_geometry is None):
+        raise DrawError(f"{array.name}: the MOS part's geometry is {'missing' if row_geometry is None else 'extra'}")
+    rows_band = band(array, row_geometry)
+    columns = columns or choose_columns(array)
+    if columns not in arrangements(array.counts):
+        raise DrawError(f"{array.name}: {columns} units a row do not keep every capacitor about the middle")
+    if row_geometry is not None and len(row_geometry.gates) != (1 if array.per_unit else columns):
+        raise DrawError(f"{array.name}: the row's MOS part has {len(row_geometry.gates)} fingers for {columns} units")
+    used = order([count // columns for count in array.counts])
+    nets = [(BODY, BODY, None)] + [(array.capacitors[index].top, array.capacitors[index].bottom, index)
+                                   for index in used] + [(BODY, BODY, None)]
+
+    canvas = Canvas(array.name)
+    unit, top_plate = unit_cell(canvas, array.name + "_unit", width, length)
+    tie_top = rows_band.capm + top_plate.y0 + TIE_HEIGHT + tech.CUT_RULES["via2"]["size"] // 2 + TIE_OVER_VIA2
+    if tie_top + tech.SPACE["met2"] > rows_band.bottom.y0:
+        raise DrawError(f"{array.name}: a unit {array.length} um long leaves no room between the end dummies' ties "
+                        f"and the bottom strip")
+    span = (columns - 1) * pitch_x + width
+    positions = [-END_GAP - width] + [column * pitch_x for column in range(columns)] + [span + END_GAP]
+    centre = span // 2
+
+    # MOS parts: (device, geometry, x shift) of the used units' device or devices and of the two end dummies
+    placements = []
+    if row_geometry is not None:
+        end_geometry = geometries[-1]
+
+        def shift(geometry, middle):
+            return middle - (geometry.diffusion.x0 + geometry.diffusion.x1) // 2
+
+        if array.per_unit:
+            used_parts = [(0, row_geometry, shift(row_geometry, x + width // 2)) for x in positions[1:-1]]
+        else:
+            used_parts = [(0, row_geometry, shift(row_geometry, centre))]
+        ends = [(len(geometries) - 1, end_geometry, shift(end_geometry, x + width // 2)) for x in (positions[0], positions[-1])]
+        placements = [ends[0]] + used_parts + [ends[1]]
+        diffusion_gaps(array, placements)
+        row_x0 = min(positions[0] - DUMMY_MARGIN, end_geometry.bbox.x0 + ends[0][2])
+        row_x1 = max(positions[-1] + width + DUMMY_MARGIN, end_geometry.bbox.x1 + ends[1][2])
+    else:
+        row_x0, row_x1 = positions[0] - DUMMY_MARGIN, positions[-1] + width + DUMMY_MARGIN
+    row_x0, row_x1 = tech.snap_down(row_x0), tech.snap_up(row_x1)
+
+    trunks = {}
+    sides = [(row_x0 - TRUNK_SPACE - TRUNK, row_x0 - TRUNK_SPACE), (row_x1 + TRUNK_SPACE, row_x1 + TRUNK_SPACE + TRUNK)]
+    for index in range(len(array.capacitors)):
+        trunks[index] = Box(sides[index][0], 0, sides[index][1], 1)
+    units = {}
+    bands = []
+    for row, (top, bottom, index) in enumerate(nets):
+        base = row * rows_band.pitch
+        capm_y = base + rows_band.capm
+        for column, x in enumerate(positions):
+            unit_box = Box(x, capm_y, x + width, capm_y + length)
+            canvas.instance(unit, x, capm_y)
+            units.setdefault(index if 0 < column < columns + 1 else None, []).append(unit_box)
+        # bottom plates: the used units' in one piece, each end dummy's its own
+        canvas.box("met3", Box(positions[1], capm_y, positions[columns] + width, capm_y + length)
+                   .grown(tech.PLATE_OVER_CAPM))
+        for x, outward in ((positions[0], -1), (positions[-1], 1)):
+            plate = Box(x, capm_y, x + width, capm_y + length).grown(tech.PLATE_OVER_CAPM)
+            plate = Box(x - DUMMY_MARGIN, plate.y0, plate.x1, plate.y1) if outward < 0 else \
+                Box(plate.x0, plate.y0, x + width + DUMMY_MARGIN, plate.y1)
+            canvas.box("met3", plate)
+        # top plates, bridged unit to unit
+        for left, right in zip(positions, positions[1:]):
+            bridge(canvas, row, left, right, width, capm_y, top_plate)
+        strip = Box(row_x0, base + rows_band.strip.y0, row_x1, base + rows_band.strip.y1)
+        bottom_strip = Box(row_x0, base + rows_band.bottom.y0, row_x1, base + rows_band.bottom.y1)
+        # each end dummy ties its plates to the row's top net and down to the strip
+        for x, outward in ((positions[0], -1), (positions[-1], 1)):
+            tie(canvas, x, outward, width, capm_y, top_plate, strip)
+        # the bottom plate to its strip between units; the plate and the strip are the via's pads
+        for column in range(columns - 1):
+            cut(canvas, "via2", positions[column + 1] + width + tech.CAPM_SPACE // 2,
+                (bottom_strip.y0 + bottom_strip.y1) // 2)
+        bands.append((index, strip, bottom_strip, base))
+        if row_geometry is not None:
+            mos_row(canvas, array, paths, placements, rows_band, base, strip)
+
+    # strips reach their trunk on their capacitor's side, or the ring on a dummy row
+    content = canvas.bbox()
+    content = Box(min(content.x0, *(box.x0 for box in trunks.values())), content.y0,
+                  max(content.x1, *(box.x1 for box in trunks.values())), content.y1)
+    ring = guardring.guardring(canvas, content, "ptap")
+    for index, strip, bottom_strip, base in bands:
+        top = BODY if index is None else array.capacitors[index].top
+        if index is None or top == BODY:
+            canvas.box("met1", Box(ring.tap.x0, strip.y0, ring.tap.x1, strip.y1))
+        if array.part == "nlvt":
+            # one p implant from the ring across the row's tap, where two would come too close
+            implant = Box(ring.tap.x0, strip.y0, ring.tap.x1, strip.y1).grown(0, tech.IMPLANT_OVER_TAP)
+            canvas.box("psdm", implant if strip.y0 > content.y0 + tech.IMPLANT_OVER_TAP else
+                       Box(implant.x0, ring.tap.y0, implant.x1, implant.y1))
+        if index is None:
+            canvas.box("met2", Box(ring.tap.x0, bottom_strip.y0, ring.tap.x1, bottom_strip.y1))
+            for x in ((ring.tap.x0 + ring.inner.x0) // 2, (ring.tap.x1 + ring.inner.x1) // 2):
+                canvas.via("met1", "met2", x, (bottom_strip.y0 + bottom_strip.y1) // 2)
+            continue
+        trunk = trunks[index]
+        reach = Box(min(trunk.x0, strip.x0), 0, max(trunk.x1, strip.x1), 1)
+        if top != BODY:
+            canvas.box("met1", Box(reach.x0, strip.y0, reach.x1, strip.y1))
+        canvas.box("met2", Box(reach.x0, bottom_strip.y0, reach.x1, bottom_strip.y1))
+        if top == BODY:
+            canvas.box("met1", strip)
+        canvas.box("met2", bottom_strip)
+    # every trunk spans all used rows, so each capacitor carries the same wiring
+    used_bands = [item for item in bands if item[0] is not None]
+    low, high = used_bands[0], used_bands[-1]
+    for index, capacitor in enumerate(array.capacitors):
+        trunk = trunks[index]
+        bottom_trunk = Box(trunk.x0, low[2].y0, trunk.x1, high[2].y1)
+        canvas.box("met2", bottom_trunk)
+        canvas.port(capacitor.bottom, "met2", bottom_trunk)
+        if capacitor.top != BODY:
+            top_trunk = Box(trunk.x0, low[1].y0, trunk.x1, high[1].y1)
+            canvas.box("met1", top_trunk)
+            canvas.port(capacitor.top, "met1", top_trunk)
+    canvas.port(BODY, "met1", ring.top)
+    return Drawn(canvas, columns, used, units, ring.outline)
+
+
+def cut(canvas, name, x, y):
+    size = tech.CUT_RULES[name]["size"]
+    canvas.box(name, Box(x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size))
+
+
+def tie(canvas, x, outward, width, capm_y, top_plate, strip):
+    """An end dummy's top plate to its own bottom plate outside the capm, and on down to the row's strip."""
+    size = tech.CUT_RULES["via3"]["size"]
+    edge = x if outward < 0 else x + width
+    via_x = edge + outward * (tech.VIA3_FROM_CAPM + size // 2)
+    via_y = capm_y + top_plate.y0 + TIE_HEIGHT
+    cut(canvas, "via3", via_x, via_y)
+    cut(canvas, "via2", via_x, via_y)
+    plate_edge = x + (top_plate.x0 if outward < 0 else top_plate.x1)
+    reach = via_x + outward * (size // 2 + tech.CUT_RULES["via3"]["above"][0])
+    canvas.box("met4", Box(min(plate_edge, reach), via_y - TIE_HEIGHT, max(plate_edge, reach), via_y + TIE_HEIGHT))
+    canvas.wire("met2", [(via_x, via_y + size // 2 + TIE_OVER_VIA2 - 150), (via_x, strip.center[1])], 300)
+    canvas.via("met1", "met2", via_x, strip.center[1])
+
+
+def bridge(canvas, row, left, right, width, capm_y, top_plate):
+    """met4 from one unit's top plate to the next one's, as tall as the plates.
+
+    A lower bridge leaves two short pieces within 0.4 um of the plates' wide metal, which Magic's met4.5a refuses."""
+    canvas.box("met4", Box(left + top_plate.x1, capm_y + top_plate.y0, right + top_plate.x0, capm_y + top_plate.y1))
+
+
+def diffusion_gaps(array, placements):
+    """Neighbouring devices' diffusions must keep difftap.3 apart; the refusal says how short L must be."""
+    shorter = 0
+    for (_, left, left_shift), (_, right, right_shift) in zip(placements, placements[1:]):
+        gap = right.diffusion.x0 + right_shift - (left.diffusion.x1 + left_shift)
+        if gap < tech.DIFFTAP_SPACE:
+            # each nm off L moves a device's diffusion end by half a nm a finger
+            fingers = len(left.gates) + len(right.gates)
+            shorter = max(shorter, tech.snap_up(-(-2 * (tech.DIFFTAP_SPACE - gap) // fingers)))
+    if shorter:
+        raise DrawError(f"{array.name}: the MOS parts' diffusions come closer than {tech.DIFFTAP_SPACE} nm; "
+                        f"shorten L to at most {(tech.nm(array.finger[1]) - shorter) / 1000:.3f} um")
+
+
+def mos_row(canvas, array, paths, placements, rows_band, base, strip):
+    """The row's MOS parts and its end dummies, their contacts down to the strip and their gates."""
+    for index, (path, geometry, shift) in enumerate(placements):
+        lift = base + rows_band.diffusion - geometry.diffusion.y0
+        canvas.place(paths[path], shift, lift)
+        contacts = [box.moved(shift, lift) for box in geometry.contacts]
+        pads = [box.moved(shift, lift) for box in geometry.gates]
+        for contact in contacts:
+            canvas.box("met1", Box(contact.x0, strip.y1 - 10, contact.x1, contact.y0 + 10))
+        if index in (0, len(placements) - 1):
+            # an end dummy's gate joins its other terminal
+            canvas.box("met1", Box(contacts[0].x0, min(box.y1 for box in contacts) - 10, contacts[-1].x1, pads[0].y1))
+            continue
+        for pad in pads:
+            canvas.via("met1", "met2", tech.snap_down((pad.x0 + pad.x1) // 2), tech.snap_down((pad.y0 + pad.y1) // 2),
+                       columns=2 if pad.width >= 700 else 1)
+    # the row's tap, under its strip
+    first, last = placements[0], placements[-1]
+    diffusion_x0 = first[1].diffusion.x0 + first[2]
+    diffusion_x1 = last[1].diffusion.x1 + last[2]
+    # one implant and one threshold layer along the row, where the devices' own would leave narrow gaps
+    diffusion_y0 = base + rows_band.diffusion
+    diffusion_y1 = diffusion_y0 + first[1].diffusion.height
+    canvas.box("psdm" if array.part == "plvt" else "nsdm",
+               Box(diffusion_x0, diffusion_y0, diffusion_x1, diffusion_y1).grown(tech.IMPLANT_OVER_TAP))
+    if array.part in ("nlvt", "plvt"):
+        canvas.box("lvtn", Box(diffusion_x0 + LVTN_INSIDE, diffusion_y0 - LVTN_OVER, diffusion_x1 - LVTN_INSIDE,
+                               diffusion_y1 + LVTN_OVER))
+    tap = Box(tech.snap_down(diffusion_x0), strip.y0, tech.snap_up(diffusion_x1), strip.y1)
+    canvas.box("tap", tap)
+    canvas.box("li", tap)
+    canvas.box("psdm" if array.part == "nlvt" else "nsdm", tap.grown(tech.IMPLANT_OVER_TAP))
+    guardring.cut_row(canvas, "licon", Box(tap.x0 + tech.TAP_CONTACT_END, tap.y0, tap.x1 - tech.TAP_CONTACT_END, tap.y1),
+                      along_x=True)
+    guardring.cut_row(canvas, "mcon", tap.grown(-60, 0), along_x=True)
+    well = Box(tech.snap_down(diffusion_x0 - tech.NWELL_OVER_PDIFF), tap.y0 - tech.NWELL_OVER_NTAP,
+               tech.snap_up(diffusion_x1 + tech.NWELL_OVER_PDIFF), diffusion_y1 + tech.NWELL_OVER_PDIFF)
+    if array.part == "plvt":
+        canvas.box("nwell", well)
+    if array.part == "varlvt":
+        # every varactor's well is on VSS, so each row's well reaches the next row's and they merge; the well must
+        # also pass the gate's poly by varac.5, which the generator's own well does not
+        poly_top = max(geometry.bbox.y1 + base + rows_band.diffusion - geometry.diffusion.y0 for _, geometry, _ in placements)
+        top = max(base + rows_band.pitch - tech.NWELL_OVER_NTAP, poly_top + VARACTOR_WELL_OVER_POLY)
+        canvas.box("nwell", Box(well.x0, well.y0, well.x1, tech.snap_up(top)))
+        # one n implant from the tap strip up over the varactors
+        canvas.box("nsdm", Box(tap.x0, tap.y0, tap.x1, diffusion_y1).grown(tech.IMPLANT_OVER_TAP))

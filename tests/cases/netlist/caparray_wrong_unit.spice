@@ -1,0 +1,4 @@
+.subckt caparray_mim_w5_l5_c16 T B VSS
+*.PININFO T:B B:B VSS:B
+XC1 T B sky130_fd_pr__cap_mim_m3_1 W=4 L=5 m=16
+.ends

@@ -1,0 +1,258 @@
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from pickup import checks, magic, netlist, tech
+from pickup.draw import DrawError
+from pickup.netlist import NetlistError
+from pickup.primitives import caparray
+from pickup.primitives.caparray import Array, Capacitor
+
+from conftest import NETLISTS
+
+FLYING = "caparray_plvt_w5_l5_c8x8"
+VARACTOR = "caparray_varlvt_w10_l10_c49"
+PAIRS = [(4, 4), (8, 8), (12, 12), (4, 12), (6, 4), (16, 16)]
+SINGLES = [4, 6, 9, 16, 49]
+
+
+def pair(first, second, part="mim", finger=None, below_ground=()):
+    capacitors = (Capacitor("XA", "PA", first), Capacitor("XB", "PB", second))
+    return Array(part, 2, 2, capacitors, finger, frozenset(below_ground))
+
+
+def single(units, top="T"):
+    return Array("mim", 2, 2, (Capacitor(top, "B", units),))
+
+
+def units_by_net(drawn):
+    """Each capm's centre, keyed by the net of the met3 plate under it."""
+    layout, cell = drawn.canvas.layout, drawn.canvas.cell
+    conductors = ["met1", "via1", "met2", "via2", "met3"]
+    l2n, regions, circuit = checks.connect(layout, cell, conductors, labelled=("met1", "met2"))
+    capm = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("capm")))).merged()
+    found = {}
+    for net in circuit.each_net():
+        plate = l2n.shapes_of_net(net, regions["met3"], True)
+        for polygon in capm.interacting(plate).each():
+            box = polygon.bbox()
+            found.setdefault(net.name, []).append((box.center().x, box.center().y))
+    return found
+
+
+def centroid(points):
+    return (Fraction(sum(x for x, _ in points), len(points)), Fraction(sum(y for _, y in points), len(points)))
+
+
+def every_arrangement(array):
+    for columns in caparray.arrangements(array.counts):
+        yield columns, caparray.draw(array, columns=columns)
+
+
+@pytest.mark.parametrize("counts", PAIRS)
+def test_pair_centroids_meet_at_the_centre(counts):
+    array = pair(*counts)
+    for columns, drawn in every_arrangement(array):
+        found = units_by_net(drawn)
+        every = [point for points in found.values() for point in points]
+        centre = centroid(every)
+        for bottom, count in (("PA", counts[0]), ("PB", counts[1])):
+            assert len(found[bottom]) == count, (columns, bottom)
+            assert centroid(found[bottom]) == centre, (columns, bottom)
+
+
+@pytest.mark.parametrize("units", SINGLES)
+def test_single_centroid_meets_the_centre(units):
+    array = single(units)
+    for columns, drawn in every_arrangement(array):
+        found = units_by_net(drawn)
+        every = [point for points in found.values() for point in points]
+        assert len(found["B"]) == units
+        assert centroid(found["B"]) == centroid(every)
+
+
+@pytest.mark.parametrize("counts", PAIRS)
+def test_dummy_ring_is_complete(counts):
+    array = pair(*counts)
+    for columns, drawn in every_arrangement(array):
+        found = units_by_net(drawn)
+        xs = sorted({x for points in found.values() for x, _ in points})
+        ys = sorted({y for points in found.values() for _, y in points})
+        rows = sum(counts) // columns
+        assert (len(xs), len(ys)) == (columns + 2, rows + 2)
+        used = {point for net in ("PA", "PB") for point in found[net]}
+        grid = {(x, y) for x in xs for y in ys}
+        border = {(x, y) for x, y in grid if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])}
+        assert used == grid - border
+        dummies = [point for net, points in found.items() if net not in ("PA", "PB") for point in points]
+        assert sorted(dummies) == sorted(border)
+
+
+def test_rows_are_palindromes():
+    assert caparray.order([2, 2]) == [0, 1, 1, 0]
+    assert caparray.order([4, 2]) == [0, 1, 0, 0, 1, 0]
+    assert caparray.order([2, 1]) == [0, 1, 0]
+    assert caparray.order([1, 2]) == [1, 0, 1]
+    with pytest.raises(DrawError, match="odd row count"):
+        caparray.order([1, 3])
+
+
+def test_arrangements():
+    assert caparray.arrangements([8, 8]) == [2, 4]
+    assert caparray.arrangements([49]) == [7, 49]
+    # 3 rows and 5 rows would both need the middle
+    assert caparray.arrangements([6, 10]) == []
+    assert caparray.arrangements([6, 4]) == [2]
+    assert caparray.arrangements([3, 5]) == []
+
+
+@pytest.mark.parametrize("counts, reason", [
+    ((3, 5), "leave no row width"),
+    ((6, 10), "leave no row width"),
+    ((1, 1), "leave no row width"),
+])
+def test_refused_counts(counts, reason):
+    with pytest.raises(DrawError, match=reason):
+        pair(*counts)
+
+
+def test_refused_columns():
+    with pytest.raises(DrawError, match="do not keep every capacitor"):
+        caparray.draw(pair(8, 8), columns=8)
+
+
+def test_three_capacitors_refused():
+    capacitors = tuple(Capacitor(f"X{index}", f"P{index}", 4) for index in range(3))
+    with pytest.raises(DrawError, match="one or two capacitors, not 3"):
+        Array("mim", 2, 2, capacitors)
+
+
+def test_pair_wiring_is_equal():
+    drawn = caparray.draw(pair(8, 8))
+    layout, cell = drawn.canvas.layout, drawn.canvas.cell
+    conductors = ["met1", "via1", "met2", "via2", "met3"]
+    l2n, regions, circuit = checks.connect(layout, cell, conductors, labelled=("met1", "met2"))
+    areas = {}
+    for net in circuit.each_net():
+        areas[net.name] = {name: l2n.shapes_of_net(net, regions[name], True).area() for name in ("met1", "met2")}
+    assert areas["XA"] == areas["XB"]
+    assert areas["PA"] == areas["PB"]
+
+
+def test_below_ground_refused_under_a_pfet():
+    finger = (3.9, 5.55)
+    with pytest.raises(DrawError, match="XA, which the schematic marks as going below ground"):
+        pair(8, 8, "plvt", finger, below_ground={"XA"})
+    # the phases drive only gates and MIM plates, which may go below ground
+    assert pair(8, 8, "plvt", finger, below_ground={"PA", "PB"}).part == "plvt"
+    # a MIM alone may have both plates below ground
+    assert pair(8, 8, below_ground={"XA", "PA"}).part == "mim"
+
+
+def test_nfet_part_needs_its_top_plate_on_the_substrate():
+    with pytest.raises(DrawError, match="top plate must be VSS, not T"):
+        Array("nlvt", 2, 2, (Capacitor("T", "B", 4),), (1, 2.55))
+    with pytest.raises(DrawError, match="VSS, which the schematic marks as going below ground"):
+        Array("nlvt", 2, 2, (Capacitor("VSS", "B", 4),), (1, 2.55), frozenset({"VSS"}))
+
+
+def test_varactor_part_needs_its_well_on_vss():
+    with pytest.raises(DrawError, match="n-well sits at VSS, so its capacitor's top plate must be VSS, not T"):
+        Array("varlvt", 2, 2, (Capacitor("T", "B", 4),), (1, 1.6))
+    varactor = caparray.from_netlist(netlist.read(NETLISTS / f"{VARACTOR}.spice", VARACTOR))
+    assert (varactor.finger, varactor.capacitors) == ((10.18, 9.6), (Capacitor("VSS", "VOUT", 49),))
+    assert varactor.devices(7) == [magic.Device("cap_var_lvt", 10.18, 9.6, 1)]
+
+
+def test_shorted_or_grounded_capacitor_refused():
+    with pytest.raises(DrawError, match="shorted"):
+        single(4, top="B")
+    with pytest.raises(DrawError, match="bottom plate on VSS"):
+        Array("mim", 2, 2, (Capacitor("T", "VSS", 4),))
+
+
+def test_sizes_from_schematic():
+    array = caparray.from_netlist(netlist.read(NETLISTS / f"{FLYING}.spice", FLYING))
+    assert (array.part, array.width, array.length, array.finger) == ("plvt", 5, 5, (3.96, 5.55))
+    assert array.capacitors == (Capacitor("X1", "P1", 8), Capacitor("X2", "P2", 8))
+    assert array.below_ground == {"P1", "P2"}
+    assert array.name == FLYING
+
+
+@pytest.mark.parametrize("case, cell, reason", [
+    ("caparray_well_below_ground", FLYING, "X1, which the schematic marks as going below ground"),
+    ("caparray_gate_on_top", FLYING, "gate on P1 and its drain, source and body on X1"),
+    ("caparray_few_fingers", FLYING, "4 fingers for 8 units"),
+    ("caparray_wrong_unit", "caparray_mim_w5_l5_c16", "not a unit of the name's size"),
+    ("caparray_no_ring_port", "caparray_mim_w5_l5_c16", "are not the plates and VSS"),
+    ("caparray_mark_unknown", "caparray_mim_w5_l5_c16", "marks Q below ground"),
+    ("caparray_varactor_swapped", VARACTOR, "gate on VOUT and its well and substrate on VSS"),
+    ("caparray_varactor_few", VARACTOR, "m=48 for 49 units"),
+])
+def test_refused_schematics(case, cell, reason):
+    with pytest.raises((NetlistError, DrawError), match=reason):
+        caparray.from_netlist(netlist.read(NETLISTS / f"{case}.spice", cell))
+
+
+def test_mark_outside_a_subcircuit_refused():
+    with pytest.raises(NetlistError, match="inside a .subckt"):
+        netlist.parse("* below_ground P1\n.subckt a P1 VSS\n.ends\n")
+    with pytest.raises(NetlistError, match="needs nets"):
+        netlist.parse(".subckt a P1 VSS\n* below_ground\n.ends\n")
+
+
+def mos_array(part, finger, devices, width=5, length=5):
+    model = caparray.PARTS[part]
+    top = "VSS" if part == "nlvt" else "X"
+    array = Array(part, width, length, (Capacitor(top, "P", 4),), finger)
+    columns = caparray.choose_columns(array)
+    items = array.devices(columns)
+    paths = magic.generate(items, devices)
+    return array, [paths[item] for item in items], [magic.geometry(paths[item], item) for item in items], model
+
+
+def test_too_wide_a_part_refused_and_its_suggestion_drawn(devices):
+    array, paths, geometries, _ = mos_array("plvt", (4.5, 5.55), devices)
+    with pytest.raises(DrawError, match="make it at most") as refused:
+        caparray.draw(array, paths, geometries)
+    suggested = float(str(refused.value).split("at most ")[1].split(" um")[0])
+    assert suggested == 3.96
+    array, paths, geometries, _ = mos_array("plvt", (suggested, 5.55), devices)
+    caparray.draw(array, paths, geometries)
+    array, paths, geometries, _ = mos_array("plvt", (round(suggested + 0.005, 3), 5.55), devices)
+    with pytest.raises(DrawError, match="make it at most"):
+        caparray.draw(array, paths, geometries)
+
+
+def test_varactors_too_close_refused_and_the_suggestion_drawn(devices):
+    array = Array("varlvt", 5, 5, (Capacitor("VSS", "P", 4),), (4, 4.7))
+    columns = caparray.choose_columns(array)
+
+    def attempt(length):
+        trial = Array("varlvt", 5, 5, (Capacitor("VSS", "P", 4),), (4, length))
+        items = trial.devices(columns)
+        paths = magic.generate(items, devices)
+        return caparray.draw(trial, [paths[item] for item in items],
+                             [magic.geometry(paths[item], item) for item in items], columns=columns)
+
+    with pytest.raises(DrawError, match="shorten L to at most") as refused:
+        attempt(4.7)
+    suggested = float(str(refused.value).split("at most ")[1].split(" um")[0])
+    assert suggested == 4.6
+    attempt(suggested)
+    with pytest.raises(DrawError, match="shorten L"):
+        attempt(round(suggested + 0.005, 3))
+
+
+def test_too_long_a_part_refused_and_its_suggestion_drawn(devices):
+    array, paths, geometries, _ = mos_array("nlvt", (4, 5.8), devices)
+    with pytest.raises(DrawError, match="shorten L to at most") as refused:
+        caparray.draw(array, paths, geometries)
+    suggested = float(str(refused.value).split("at most ")[1].split(" um")[0])
+    assert 5.5 < suggested < 5.8
+    array, paths, geometries, _ = mos_array("nlvt", (4, suggested), devices)
+    caparray.draw(array, paths, geometries)
+    array, paths, geometries, _ = mos_array("nlvt", (4, round(suggested + 0.005, 3)), devices)
+    with pytest.raises(DrawError, match="shorten L"):
+        caparray.draw(array, paths, geometries)
