@@ -1,4 +1,7 @@
-"""Capacitance per um2 of a capacitor array's drawn area, from a bench's printed values and the array's GDS."""
+"""Capacitance per um2 of a capacitor array, from a bench's printed values, the array's GDS and its netlist.
+
+PREFIX_density is over the drawn area, ring and dummies included. PREFIX_unit_density is over the used units'
+pitch alone, which a large array approaches as its ring and dummies become a small part of it."""
 
 import argparse
 import os
@@ -62,6 +65,12 @@ def area_um2(gds, cell):
     return box.area()
 
 
+def unit_area_um2(array):
+    """The used units' share of a large array: their count times one unit's pitch along and across the rows."""
+    pitch_x, pitch_y = caparray.unit_pitch(array)
+    return sum(array.counts) * pitch_x * pitch_y / 1e6
+
+
 def hand_pf(array):
     """Every used unit's drawn capm area and gate area times the probe's densities."""
     if array.part == "plvt":
@@ -75,7 +84,8 @@ def hand_pf(array):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell")
-    parser.add_argument("prefix", help="names the printed figures: PREFIX_density, PREFIX_hand_ratio")
+    parser.add_argument("prefix", help="names the printed figures: PREFIX_density, PREFIX_unit_density, "
+                                       "PREFIX_hand_ratio")
     parser.add_argument("capacitances", nargs="+", help="figures in pF whose sum is the array's capacitance")
     parser.add_argument("--hand", action="store_true", help="also print the ratio to the hand figure")
     parser.add_argument("--log", help="default: $SIGNOFF_DIR/run.log")
@@ -97,9 +107,10 @@ def main(arguments=None):
         total_pf = sum(values.values())
         area = area_um2(options.gds or ROOT / "build/gds" / f"{options.cell}.gds", options.cell)
         printed = [f"{options.prefix}_area_um2 = {area:.1f}", f"{options.prefix}_density = {total_pf * 1000 / area:.4f}"]
+        path = options.netlist or ROOT / "build/netlist" / f"{options.cell}.spice"
+        array = caparray.from_netlist(netlist.read(path, options.cell))
+        printed.append(f"{options.prefix}_unit_density = {total_pf * 1000 / unit_area_um2(array):.4f}")
         if options.hand:
-            path = options.netlist or ROOT / "build/netlist" / f"{options.cell}.spice"
-            array = caparray.from_netlist(netlist.read(path, options.cell))
             printed.append(f"{options.prefix}_hand_ratio = {total_pf / hand_pf(array):.4f}")
         print("\n".join(printed))
     except (DensityError, netlist.NetlistError, caparray.DrawError) as error:

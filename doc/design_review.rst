@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the pump's own table of the findings against the plan. For each finding it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. So far the project has built the layout library's device generation and its mirror, differential pair, switch and guard-ring cells. One bench runs, the input pair's source voltage of finding M8. For every other finding the last column names what we still have to build.
+This is the pump's own table of the findings against the plan. For each finding it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. So far the project has built the layout library's device generation and its mirror, differential pair, switch, guard-ring and capacitor-array cells, with the C(V) tables of the arrays' MOS parts. Five benches run, the input pair's source voltage of finding M8 and the four capacitor arrays' capacitance. For every other finding the last column names what we still have to build.
 
 Serious findings
 ----------------
@@ -26,7 +26,7 @@ These are items 1 to 11 of the Design review of the pump plan.
      - At VIN 0.6 V and 85 C a varactor with its well on the boosted phase pulls the well to -0.6 V, and the well diode conducts about 117 uA that neither the model nor extraction shows. Turned the other way round, the varactor loses most of its capacitance and the output row fails at ss_cold.
      - serious
      - Flying capacitors are pfet_01v8_lvt in inversion with well, source and drain on the flying node, under a MIM. No n-well or n+ diffusion in the substrate sits on a node that goes below ground, and a project goal holds ``junction_v`` at or above -0.3 V.
-     - ``junction_v`` from the regulation and start-up benches, and a unit test of the net list it reads (not built yet).
+     - The capacitor array refuses a MOS part whose n-well or diffusion would sit on a net that the schematic marks as going below ground, and the flying-capacitor array ``caparray_plvt_w5_l5_c8x8`` has its pfet's well, source and drain on X with the phase on the gate (``tests/test_caparray.py``). ``junction_v`` from the regulation and start-up benches, and a unit test of the net list it reads, are not built yet.
    * - 3
      - Halving one of the 16 charge-path capacitors raises R_SSL by about 6%. Only at ss_cold, 0.45 V and 5 uA does this reach VOUT, and there it moves VOUT to about 0.926 V, still inside the output row.
      - serious
@@ -66,7 +66,7 @@ These are items 1 to 11 of the Design review of the pump plan.
      - At ss, -20 C and VIN 0.45 V a bootstrap capacitor changes sign every period and a flying capacitor goes slightly negative after each transfer, where a varactor keeps about a tenth of its capacitance. The boosted swing shrinks, and a rough estimate puts VOUT near 0.76 V at 5 uA.
      - serious
      - The sizing code takes each charge-path capacitor's voltage range from a C(V) table. It places a MOS part under the MIM only where that range stays in one high-capacitance region and no n-well goes below VSS, and elsewhere uses a MIM alone. The area budget shows both cases.
-     - A unit test of the C(V) selection and the droop bench (not built yet).
+     - The C(V) tables of nfet_01v8_lvt, pfet_01v8_lvt and cap_var_lvt at tt, ss_cold and ff_hot are committed in ``pickup/tables`` with their generator and loader (``tests/test_capacitance.py``). At ss and -20 C the varactor keeps 0.67 fF/um2 at -1.0 V against 7.65 fF/um2 at +1.0 V. A unit test of the C(V) selection and the droop bench are not built yet.
    * - 11
      - With the fix for item 1, at ff, 85 C and VIN 0.45 V the output switch's gate reaches only about 0.81 V while its node recharges, which is below VOUT. A 20 um switch then leaks about 9 uA back from VOUT, and the output, efficiency and no-load rows fail.
      - serious
@@ -91,12 +91,12 @@ The Design review of the pump plan leaves its minor findings unnumbered. We numb
      - The plan's 0.036 fF/um2 for a FET capacitor came from a probe with the drain on the driven node. An nfet_01v8_lvt in inversion gives 7.37 fF/um2.
      - minor
      - The probe is corrected, and the plan allows MOS capacitors in inversion.
-     - The density measured on the first capacitor array (not built yet).
+     - The nfet's C(V) table averages 7.37 fF/um2 from 0.6 V to 1.1 V at tt, and the output-capacitor array ``caparray_nlvt_w10_l10_c49`` measures 1.037 times the hand figure from the probe's densities (project row ``output_cap_hand``).
    * - M2
      - The area budget left out the dummy rings of both capacitor arrays, about 9,700 um2 with wiring.
      - minor
      - The area budget now carries the dummy rings.
-     - The area row on the assembled pump layout (not built yet).
+     - The capacitor arrays' densities over their drawn area, dummies included, and over their used units' pitch alone (README, from ``signoff run signoff/pump.toml``). The ring and dummies take 42% of the 49-unit nfet array and 60% of the 16-unit MIM array. The area row on the assembled pump layout is not built yet.
    * - M3
      - At a 0.4 V input a switch gated by the other flying node stops with its node near 1.35 V, close to the open-circuit voltage. The core alone then cannot carry the stretch start-up.
      - minor
@@ -166,4 +166,4 @@ These are cases 1 to 4 of the Second review of the plan. They come from reading 
      - Under the plan's C(V) rule neither the flying nor the bootstrap capacitors may carry a MOS part, so the MIM-alone area column applies. It already exceeds the 50,000 um2 limit before the compensation capacitor and the eight gate-coupling capacitors are counted, and the stretch row loses the smaller column it relies on.
      - serious (second review)
      - The flying and bootstrap arrays may stack cap_mim_m3_2 over cap_mim_m3_1, which roughly doubles their density without a MOS part. The compensation and gate-coupling capacitors go into the area budget. At tt and 27 C, ``ngspice -b benches/mim_stack_density.sp`` gives 2.06 fF/um2 for cap_mim_m3_1 alone, 2.06 fF/um2 for cap_mim_m3_2 alone and 4.12 fF/um2 of footprint for the stack. Both models use the same area parameter in the PDK, so this confirms the model sum but not the via3 keep-out under cap2m or the extra wiring.
-     - The sizing code's area budget and the area row on the assembled pump layout (not built yet).
+     - The sizing code's area budget and the area row on the assembled pump layout (not built yet). The capacitor array does not draw cap_mim_m3_2 yet, so the stack's density after the via3 and via4 rules is still unmeasured (``unbuilt:caparray:mim_stack``).

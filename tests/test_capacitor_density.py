@@ -31,10 +31,8 @@ def drawn(folder, cell, width=100, height=50):
 
 
 def arguments(cell, prefix, names, log, gds, hand=False):
-    found = [cell, prefix, *names, "--log", str(log), "--gds", str(gds)]
-    if hand:
-        found += ["--hand", "--netlist", str(DENSITY / f"{cell}.spice")]
-    return found
+    found = [cell, prefix, *names, "--log", str(log), "--gds", str(gds), "--netlist", str(DENSITY / f"{cell}.spice")]
+    return found + ["--hand"] if hand else found
 
 
 def printed(capsys, *given, hand=False):
@@ -54,8 +52,10 @@ def refused(given, reason):
 
 def test_density_of_two_capacitances(tmp_path, capsys):
     found = printed(capsys, PAIR, "fly", ["fly_c1_pf", "fly_c2_pf"], DENSITY / "flying_pair.log", drawn(tmp_path, PAIR))
-    # 1.23456 pF + 1.19753 pF is 2432.09 fF, over 100 um by 50 um is 0.486418 fF/um2
-    assert found == {"fly_area_um2": 5000.0, "fly_density": pytest.approx(0.4864, abs=5e-5)}
+    # 1.23456 pF + 1.19753 pF is 2432.09 fF, over 100 um by 50 um is 0.486418 fF/um2. Eight units of 5 um capm
+    # step 5.84 um along a row and 6.48 um between rows, 302.746 um2, which gives 8.03344 fF/um2.
+    assert found == {"fly_area_um2": 5000.0, "fly_density": pytest.approx(0.4864, abs=5e-5),
+                     "fly_unit_density": pytest.approx(8.0334, abs=5e-5)}
 
 
 @pytest.mark.parametrize("case, names, reason", [

@@ -292,11 +292,15 @@ class Drawn:
     outline: Box
 
 
+def unit_pitch(array):
+    """A used unit's step along a row and from row to row, in nm."""
+    return tech.nm(array.width) + tech.CAPM_SPACE, tech.nm(array.length) + END_GAP
+
+
 def choose_columns(array):
     """The row width whose array is nearest square."""
     total = sum(array.counts)
-    pitch_x = tech.nm(array.width) + tech.CAPM_SPACE
-    pitch_y = tech.nm(array.length) + END_GAP
+    pitch_x, pitch_y = unit_pitch(array)
 
     def squareness(columns):
         width = columns * pitch_x + 2 * pitch_x
@@ -311,7 +315,7 @@ def draw(array, paths=None, geometries=None, name=None, columns=None):
     if name is not None and name != array.name:
         raise DrawError(f"cell {name} holds the schematic of {array.name}")
     width, length = tech.nm(array.width), tech.nm(array.length)
-    pitch_x = width + tech.CAPM_SPACE
+    pitch_x = unit_pitch(array)[0]
     row_geometry = geometries[0] if geometries else None
     if (array.part == "mim") != (row_geometry is None):
         raise DrawError(f"{array.name}: the MOS part's geometry is {'missing' if row_geometry is None else 'extra'}")

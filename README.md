@@ -2,7 +2,7 @@
 
 Pickup is a regulated switched-capacitor charge pump on SKY130 and the Python library of layout primitives it is drawn with. The pump takes 0.45 V to 0.6 V from a harvester and gives a regulated 1.0 V at up to 5 uA, with area pushed hardest. The library draws current mirrors, differential pairs, switch cells, common-centroid capacitor arrays with dummies and guard rings, and the pump will be built only from those.
 
-So far the library has its device generation, drawing helpers, the mirror, the differential pair, the switches and the guard ring. Everything else stands in `signoff/pending`.
+So far the library has its device generation, drawing helpers, the mirror, the differential pair, the switches, the guard ring and the capacitor array, with committed C(V) tables of the array's MOS parts. Everything else stands in `signoff/pending`.
 
 ## Set-up
 
@@ -51,9 +51,13 @@ Device sizes are written in one place, the schematic. A layout generator refuses
 | `switch_tg_n_p_w1_l0p35_f2_i100` | transmission gate | nfet_01v8 and pfet_01v8, each 2 fingers of 1 um, L 0.35 um, 0.1 mA |
 | `guardring_ptap_w4_h4` | p-tap ring around a 4 um by 4 um box | none |
 | `guardring_ntap_w4_h4` | n-tap ring in an n-well around a 4 um by 4 um box | none |
+| `caparray_plvt_w5_l5_c8x8` | two capacitors 1:1, as a rectifier cell's flying capacitors | 8 units each of a 5 um by 5 um MIM over a pfet_01v8_lvt in inversion, W 3.96 um and L 5.55 um a unit |
+| `caparray_nlvt_w10_l10_c49` | one capacitor of about 50 pF, as COUT | 49 units of a 10 um by 10 um MIM over an nfet_01v8_lvt in inversion, W 10.19 um and L 10.55 um a unit |
+| `caparray_varlvt_w10_l10_c49` | the same with a varactor part | 49 units of a 10 um by 10 um MIM over a cap_var_lvt, W 10.18 um and L 9.6 um a unit |
+| `caparray_mim_w5_l5_c16` | one capacitor, MIM alone | 16 units of a 5 um by 5 um MIM |
 | `pump` | the assembled pump | not drawn yet |
 
-A cell's name carries its sizes: the device, the finger width after `w`, L after `l` and the fingers after `f` (the input's for a mirror, a side's for a pair, each device's for a switch). A switch's name also carries, after `i`, the largest current it must carry in uA, because no schematic holds it.
+A cell's name carries its sizes: the device, the finger width after `w`, L after `l` and the fingers after `f` (the input's for a mirror, a side's for a pair, each device's for a switch). A switch's name also carries, after `i`, the largest current it must carry in uA, because no schematic holds it. A capacitor array's name carries its unit's MOS part (`mim` for none), the capm's width and length, and each capacitor's unit count after `c`.
 
 A mirror is one row of fingers on a shared diffusion. Fingers pair up on a shared drain, the input's pairs are spread evenly among the output's, and a dummy finger with its gate on the source sits at each end. The drains and the source run on metal2 rails below the row, the gates on a metal1 bus above it. Each primitive draws its own guard ring, a p-tap ring for NMOS and an n-tap ring in an n-well for PMOS.
 
@@ -62,6 +66,51 @@ A differential pair is drawn in two rows, ABBA over BAAB, counted in drain-shari
 Each row's drains and tail run on metal2 rails below it and its gates on two metal2 buses above it, reached from each gate pad by a metal1 stub. The first row puts A's drain rail and gate bus nearest the devices, the second puts B's, so each side has the same length of wire and the same number of vias. Metal3 links at the sides join the two rows' rails and buses, the tail at both sides. Magic's extraction agrees. In `signoff extract signoff/pump.toml diffpair_plvt_w3_l2_f8`, DA and DB each have 2.42 fF of wiring capacitance to the well and 5.33 fF to the tail, and INA and INB each 5.44 fF to the well and 3.04 fF to the tail.
 
 A switch is one row of fingers with source and drain contacts alternating, its gates on a metal1 bus and its source and drain on metal2 straps below the row. A strap is made as wide as the switch's current needs at 2.8 mA per um of metal width, and never narrower than a rail. A contact between two fingers carries two fingers' share through one via1, which may carry 0.29 mA, so a switch whose current needs more is refused and needs more fingers. Both limits are the kit's average-current figures at 90 C, stated once in `pickup/tech.py`, and we hold a switch's largest current to them, not its average. The transmission gate puts its PMOS, in its own n-tap ring, to the right of its NMOS in its p-tap ring, on the same two straps.
+
+A capacitor array is a grid of unit capacitors in rows. Each used row holds units of one capacitor, and the rows run as a palindrome (ABBA for two equal capacitors), so each capacitor's centroid is the array's centre in both directions. A full ring of dummy units surrounds the used ones. The dummy rows at the top and bottom have every plate on VSS, and the end dummy at each end of a used row has both plates tied to the row's top net. A unit is a capm over its row's met3 bottom plate, with via3 over the capm up to its met4 top plate. The used units of a row share one bottom plate, and met4 bridges as tall as the plates join their top plates. An optional MOS part under each unit sits in parallel, its gate tied to the bottom plate and its other terminal to the row's metal1 strip. That part is an nfet_01v8_lvt or a cap_var_lvt with its lower terminal on VSS, or a pfet_01v8_lvt in its row's own n-well with well, source and drain on the top net. No via2 may sit under a capm, so the bottom plate reaches a met2 strip along the row through one via2 in each gap between units. Every row's strips run its full length. They meet a metal1 trunk (top) and a met2 trunk (bottom) at their capacitor's side of the array, the first capacitor's at the left and the second's at the right. Both trunks span all used rows, so every unit has the same wiring and each capacitor the same length of strip and trunk. A p-tap guard ring on VSS encloses the array.
+
+The generator takes the row width nearest a square outline among those that keep every capacitor in whole rows about the middle. It refuses counts with no such width (two capacitors whose row counts are both odd, for example), more than two capacitors, and a MOS part too wide or too long for its unit, and says what size would fit. It also refuses a MOS part whose n-well or diffusion would sit on a net that the schematic marks as going below ground. A schematic marks those nets in a code block with the comment `* below_ground NET ...`, which xschem writes into the netlist. Gates and MIM plates may sit on such a net, so a flying capacitor's pfet takes the phase on its gate.
+
+## Capacitor arrays
+
+Four benches run an AC analysis at 1 MHz on the extracted arrays, each at the bias its capacitors see in the pump. The flying pair has X at 0.5 V and the phases at -0.5 V, the recharge half of the cycle at VIN 0.5 V, and the output capacitors have VOUT at 1.0 V. `benches/capacitor_density.py` then gives each array's density over its drawn area, ring and dummies included, and over the used units' pitch alone, which a large array approaches.
+
+| Cell | Unit | Capacitance at tt, ss_cold, ff_hot | Drawn area | Density over drawn area, tt | Density over the units' pitch, tt |
+|---|---|---|---|---|---|
+| `caparray_nlvt_w10_l10_c49` | MIM over nfet | 50.7, 49.6, 52.0 pF | 10,567 um2 | 4.80 fF/um2 | 8.32 fF/um2 |
+| `caparray_varlvt_w10_l10_c49` | MIM over varactor | 50.1, 46.4, 53.7 pF | 10,540 um2 | 4.76 fF/um2 | 8.22 fF/um2 |
+| `caparray_plvt_w5_l5_c8x8` | MIM over pfet | 1.762, 1.651, 1.847 pF each | 1,572 um2 | 2.24 fF/um2 | 5.82 fF/um2 |
+| `caparray_mim_w5_l5_c16` | MIM alone | 0.903, 0.782, 1.036 pF | 1,510 um2 | 0.60 fF/um2 | 1.49 fF/um2 |
+
+These figures come from `signoff run signoff/pump.toml` on the extracted cells at this commit. At these sizes the ring, the dummies and the trunks take 42% of the nfet array and 60% of the MIM-only one, so the sizing code must size from the drawn densities, not from the devices' own. The nfet array holds its capacitance better at ss_cold than the varactor array, so COUT takes the nfet.
+
+At tt the flying pair's two capacitors differ by 0.14%. The outer capacitor of an ABBA pair lies next to the dummy rows on VSS, so its plates see more capacitance to VSS than the inner one's: 52.2 fF against 42.8 fF from X, and 13.1 fF against 7.0 fF from the phase. The X figures leave out the n-well's junction to the substrate, because neither the kit's models nor Magic's extraction carry a well diode. With 0 V across it, the delivering half of the cycle, a flying capacitor falls to 0.846 pF. The MIM-only array has 30.5 fF to VSS from its top plate and 21.6 fF from its bottom plate.
+
+Each array's measured capacitance is also compared with a hand figure, the used units' capm area at 2.06 fF/um2 plus their gate area at 7.37 fF/um2 (nfet) or 8.15 fF/um2 (varactor). Those densities come from the charge-timing probe of the plan at tt and 27 C, and it gives none for the pfet. The measured over hand ratio is 1.037 for the nfet array, 1.020 for the varactor array and 1.096 for the MIM-only one, whose wiring adds most of its 10%.
+
+The rows `output_cap`, `output_cap_var` (at least 35 pF, the least COUT for 20 mV of ripple), `output_cap_hand`, `output_cap_var_hand`, `mim_array_hand` (0.85 to 1.15 at tt), `flying_pair_match` (at most 0.5%) and `mim_array` in `signoff/library.toml` are the project's own and not in the locked specification.
+
+The fault `open_cap_plate` (`tests/faults/open_cap_plate.patch`) drops both met4 bridges of the first used unit of the first used row, which leaves that unit's top plate open. Signoff's faults check applies it to a copy, remakes the layouts and requires the LVS of `caparray_nlvt_w10_l10_c49` to fail. It does, with one cap_mim_m3_1 more in the layout and a net that holds a single top plate.
+
+Magic's full rules flag every varactor's channel as a tap without a contact (licon.16). The kit generator's own varactor fails the same way when drawn alone with its default parameters, and KLayout's deck passes the cell, so the item stands open under a 'tool:' row in `signoff/pending`.
+
+## C(V) tables
+
+The sizing code reads each candidate MOS part's capacitance against the voltage across it from the tables in `pickup/tables/`, one file per part, through `pickup.capacitance.load`. `build/venv/bin/python -m pickup.tables.generate` writes them from the deck `pickup/tables/cv.sp`. The deck runs ngspice once per corner and measures each part's small-signal capacitance at 1 MHz, per um2 of drawn gate area, with W = L = 10 um, from -1.2 V to 1.8 V of gate minus the other terminal. The generator refuses a run in which 100 kHz and 1 MHz differ by more than 0.5%, and they differ by at most 0.15%. The loader interpolates linearly, gives the least and greatest density over a voltage range, and refuses a voltage outside the table. At tt the nfet's table averages 7.37 fF/um2 from 0.6 V to 1.1 V, the same as the charge-timing probe.
+
+| Part | Corner | -1.0 V | 0 V | +1.0 V |
+|---|---|---|---|---|
+| nfet_01v8_lvt | tt, 27 C | 6.40 | 2.25 | 7.54 |
+| nfet_01v8_lvt | ss, -20 C | 6.66 | 2.03 | 7.56 |
+| nfet_01v8_lvt | ff, 85 C | 5.98 | 2.71 | 7.52 |
+| pfet_01v8_lvt | tt, 27 C | 7.29 | 2.13 | 5.78 |
+| pfet_01v8_lvt | ss, -20 C | 6.95 | 2.33 | 6.70 |
+| pfet_01v8_lvt | ff, 85 C | 7.40 | 2.08 | 4.33 |
+| cap_var_lvt | tt, 27 C | 0.74 | 1.00 | 8.17 |
+| cap_var_lvt | ss, -20 C | 0.67 | 0.74 | 7.65 |
+| cap_var_lvt | ff, 85 C | 0.81 | 1.73 | 8.63 |
+
+The densities are in fF/um2. The transistors' corners do not change their oxide, so their density in strong inversion moves by under 0.5% across corners, and only the varactor moves with corner. At ss and -20 C the pfet gives 5.60 fF/um2 at -0.85 V, on the steep knee of its curve, where the plan quotes 5.9.
 
 ## Input pair
 
@@ -79,9 +128,9 @@ These figures come from `signoff run signoff/pump.toml` on the extracted cells. 
 
 | Folder | Holds |
 |---|---|
-| `pickup/` | `tech.py`, `draw.py`, `magic.py`, `netlist.py`, `checks.py`, `cells.py` and `primitives/` |
+| `pickup/` | `tech.py`, `draw.py`, `magic.py`, `netlist.py`, `checks.py`, `cells.py`, `capacitance.py`, `primitives/` and `tables/` (the C(V) tables and their generator) |
 | `xschem/` | one schematic per cell |
 | `signoff/` | configurations, the locked limits and `pending` |
-| `benches/` | ngspice decks; `mim_stack_density.sp` measures the MIM alone and stacked, `diffpair_tail.sp` the input pairs' source voltage |
-| `tests/` | pytest, with our own inputs in `tests/cases/` |
+| `benches/` | ngspice decks; `mim_stack_density.sp` measures the MIM alone and stacked, `diffpair_tail.sp` the input pairs' source voltage, the four `*_ac.sp` decks the capacitor arrays, and `capacitor_density.py` their densities |
+| `tests/` | pytest, with our own inputs in `tests/cases/` and the faults' patches in `tests/faults/` |
 | `doc/` | `design_review.rst`, the project's table of the design review |
