@@ -18,8 +18,9 @@ from pickup import netlist  # noqa: E402
 from pickup.primitives import caparray  # noqa: E402
 
 # fF/um2 at tt and 27 C from the probe "capacitance per area of an nfet gate in inversion, the MOS varactor and the
-# MIM capacitor", which times a 1 uA charge from 0.6 V to 1.1 V on W = L = 10 um parts
-PROBE = {"mim": 2.06, "nfet_01v8_lvt": 7.37, "cap_var_lvt": 8.15}
+# MIM capacitor", which times a 1 uA charge from 0.6 V to 1.1 V on W = L = 10 um parts. cap_mim_m3_2's figure comes
+# from our own benches/mim_stack_density.sp, timed the same way.
+PROBE = {"mim": 2.06, "mim2": 2.06, "nfet_01v8_lvt": 7.37, "cap_var_lvt": 8.15}
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -76,6 +77,8 @@ def hand_pf(array):
     if array.part == "plvt":
         raise DensityError("the probe gives no pfet density, so a pfet array has no hand figure")
     unit = array.width * array.length * PROBE["mim"]
+    if array.upper is not None:
+        unit += array.upper[0] * array.upper[1] * PROBE["mim2"]
     if array.part in ("nlvt", "varlvt"):
         unit += array.finger[0] * array.finger[1] * PROBE[array.model]
     return sum(array.counts) * unit / 1000

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the pump's own table of the findings against the plan. For each finding it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. So far the project has built the layout library's device generation and its mirror, differential pair, switch, guard-ring and capacitor-array cells, with the C(V) tables of the arrays' MOS parts. Five benches run, the input pair's source voltage of finding M8 and the four capacitor arrays' capacitance. For every other finding the last column names what we still have to build.
+This is the pump's own table of the findings against the plan. For each finding it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. So far the project has built the layout library's device generation and its mirror, differential pair, switch, guard-ring and capacitor-array cells, with the C(V) tables of the arrays' MOS parts. Six benches run, the input pair's source voltage of finding M8 and the five capacitor arrays' capacitance. For every other finding the last column names what we still have to build.
 
 Serious findings
 ----------------
@@ -136,7 +136,7 @@ The Design review of the pump plan leaves its minor findings unnumbered. We numb
 Second review
 -------------
 
-These are cases 1 to 4 of the Second review of the plan. They come from reading the plan and the specification. Each fix is the rule that the part, which is not built yet, must follow. Only case 4 has had a simulation so far, a density run of the stacked MIM.
+These are cases 1 to 4 of the Second review of the plan. They come from reading the plan and the specification. Each fix is the rule that the part, which is not built yet, must follow. Only case 4 has had simulations so far, a density run of the stacked MIM's models and an AC run of the extracted stacked array.
 
 .. list-table:: Second review of the plan
    :header-rows: 1
@@ -166,4 +166,4 @@ These are cases 1 to 4 of the Second review of the plan. They come from reading 
      - Under the plan's C(V) rule neither the flying nor the bootstrap capacitors may carry a MOS part, so the MIM-alone area column applies. It already exceeds the 50,000 um2 limit before the compensation capacitor and the eight gate-coupling capacitors are counted, and the stretch row loses the smaller column it relies on.
      - serious (second review)
      - The flying and bootstrap arrays may stack cap_mim_m3_2 over cap_mim_m3_1, which roughly doubles their density without a MOS part. The compensation and gate-coupling capacitors go into the area budget. At tt and 27 C, ``ngspice -b benches/mim_stack_density.sp`` gives 2.06 fF/um2 for cap_mim_m3_1 alone, 2.06 fF/um2 for cap_mim_m3_2 alone and 4.12 fF/um2 of footprint for the stack. Both models use the same area parameter in the PDK, so this confirms the model sum but not the via3 keep-out under cap2m or the extra wiring.
-     - The sizing code's area budget and the area row on the assembled pump layout (not built yet). The capacitor array does not draw cap_mim_m3_2 yet, so the stack's density after the via3 and via4 rules is still unmeasured (``unbuilt:caparray:mim_stack``).
+     - The sizing code's area budget and the area row on the assembled pump layout (not built yet). The stacked array ``caparray_stack_w5_l5_c16`` measures 1.84 times the MIM-only array of the same units in 4% more drawn area, and 2.74 fF/um2 over its units' pitch against the 4.12 fF/um2 of footprint that the budget counted, because no via3 may sit under the cap2m (README).

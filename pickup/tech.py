@@ -28,12 +28,16 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
+    "cap2m": (97, 44),
 }
 LABEL_DATATYPE = 5
 PIN_DATATYPE = 16
-METALS = ["li", "met1", "met2", "met3", "met4"]
-CUTS = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+CUTS = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3",
+        ("met4", "met5"): "via4"}
 
 # cut size, cut spacing, enclosure below (all sides, one of two adjacent sides) and above
 CUT_RULES = {
@@ -42,12 +46,14 @@ CUT_RULES = {
     "via1": {"size": 150, "space": 170, "below": (55, 85), "above": (55, 85)},    # via.1a, via.2, via.4a, via.5a, m2.4, m2.5
     "via2": {"size": 200, "space": 200, "below": (40, 85), "above": (65, 65)},    # via2.1a, via2.2, via2.4, via2.5, m3.4
     "via3": {"size": 200, "space": 200, "below": (60, 90), "above": (65, 65)},    # via3.1, via3.2, via3.4, via3.5, m4.3
+    "via4": {"size": 800, "space": 800, "below": (190, 190), "above": (310, 310)},  # via4.1, via4.2, via4.4, m5.3
 }
 
 # width, spacing and least area of each conductor
-WIDTH = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300}           # li.1, m1.1, m2.1, m3.1, m4.1
-SPACE = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300}           # li.3, m1.2, m2.2, m3.2, m4.2
-AREA = {"li": 56100, "met1": 83000, "met2": 67600, "met3": 240000, "met4": 240000}  # li.6, m1.6, m2.6, m3.6, m4.4a (nm2)
+WIDTH = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300, "met5": 1600}  # li.1, m1.1 to m4.1, m5.1
+SPACE = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300, "met5": 1600}  # li.3, m1.2 to m4.2, m5.2
+AREA = {"li": 56100, "met1": 83000, "met2": 67600, "met3": 240000, "met4": 240000,
+        "met5": 4000000}                                                          # li.6, m1.6 to m3.6, m4.4a, m5.4 (nm2)
 # average current per um of met1 or met2 width, and per via1 cut, at Tj 90 C
 # (DCCURRENTDENSITY in the kit's technology LEF for sky130_fd_sc_hd)
 STRAP_CURRENT_UA_PER_UM = 2800
@@ -76,6 +82,11 @@ PLATE_SPACE = 1200         # capm.2b, between bottom plates, and from a bottom p
 PLATE_OVER_CAPM = 140      # capm.3
 VIA3_FROM_CAPM = 140       # capm.4 inside, capm.5 outside
 VIA2_FROM_CAPM = 100       # capm.8 in Magic's rules; no via2 lies under capm
+# cap_mim_m3_2 stacked over it: cap2m over a met4 bottom plate, met5 top plate through via4
+MET4_OVER_CAP2M = 140      # cap2m.3
+VIA4_IN_CAP2M = 200        # cap2m.4
+VIA3_FROM_CAP2M = 100      # Magic keeps via3 80 nm clear of cap2m
+CAP2M_TO_MET4 = 1340       # Magic's cap2m.11, to met4 that is not the plate under it
 
 # devices the specification allows
 MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")

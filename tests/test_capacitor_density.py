@@ -130,6 +130,15 @@ def test_hand_ratio_of_mim_array(tmp_path, capsys):
     assert found["mim_hand_ratio"] == pytest.approx(0.8012 / hand_pf, abs=5e-5)
 
 
+def test_hand_ratio_of_stack(tmp_path, capsys):
+    # 16 units of a 5 um by 5 um capm and a 4.72 um by 4.42 um cap2m over it, both at 2.06 fF/um2
+    hand_pf = 16 * (5 * 5 + 4.72 * 4.42) * 2.06 / 1000
+    stack = "caparray_stack_w5_l5_c16"
+    found = printed(capsys, stack, "mim", ["mim_c_pf"], DENSITY / "mim_array.log", drawn(tmp_path, stack), hand=True)
+    assert hand_pf == pytest.approx(1.51162, abs=1e-5)
+    assert found["mim_hand_ratio"] == pytest.approx(0.8012 / hand_pf, abs=5e-5)
+
+
 @pytest.mark.parametrize("cell, log, names, reason", [
     (PAIR, "flying_pair", ["fly_c1_pf", "fly_c2_pf"], "the probe gives no pfet density"),
     ("caparray_mim_w5_l5_c1", "mim_array", ["mim_c_pf"], r"unit counts \[1\] leave no row width of at least 2"),

@@ -22,6 +22,39 @@ def pair(first, second, part="mim", finger=None, below_ground=()):
     return Array(part, 2, 2, capacitors, finger, frozenset(below_ground))
 
 
+def region_nets(drawn, layers):
+    """Net names of the shapes on each layer, through metal and the vias that sit outside capm and cap2m."""
+    layout, cell = drawn.canvas.layout, drawn.canvas.cell
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(name):
+        return l2n.make_layer(layout.layer(*tech.layer(name)), name)
+
+    metals = [layer(name) for name in ("met1", "met2", "met3", "met4", "met5")]
+    capm, cap2m = layer("capm"), layer("cap2m")
+    # a via over a MIM's dielectric is the MIM's top contact, not a wire to the plate below
+    vias = [layer("via1"), layer("via2"), layer("via3") - capm, layer("via4") - cap2m]
+    for index, via in enumerate(vias):
+        if index >= 2:
+            l2n.register(via, f"free{index}")
+        l2n.connect(metals[index])
+        l2n.connect(via)
+        l2n.connect(metals[index], via)
+        l2n.connect(via, metals[index + 1])
+    l2n.connect(metals[-1])
+    for index, name in enumerate(("met1", "met2")):
+        labels = l2n.make_text_layer(layout.layer(*tech.layer(name, tech.LABEL_DATATYPE)), name + "_label")
+        l2n.connect(metals[index], labels)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(cell.name)
+    found = {}
+    for name in layers:
+        region = metals[["met1", "met2", "met3", "met4", "met5"].index(name)]
+        found[name] = sorted({net.name or "?" for net in circuit.each_net()
+                              if not l2n.shapes_of_net(net, region, True).is_empty()})
+    return found
+
+
 def single(units, top="T"):
     return Array("mim", 2, 2, (Capacitor(top, "B", units),))
 
@@ -50,9 +83,10 @@ def every_arrangement(array):
         yield columns, caparray.draw(array, columns=columns)
 
 
+@pytest.mark.parametrize("part", ["mim", "stack"])
 @pytest.mark.parametrize("counts", PAIRS)
-def test_pair_centroids_meet_at_the_centre(counts):
-    array = pair(*counts)
+def test_pair_centroids_meet_at_the_centre(counts, part):
+    array = pair(*counts, part=part)
     for columns, drawn in every_arrangement(array):
         found = units_by_net(drawn)
         every = [point for points in found.values() for point in points]
@@ -87,6 +121,21 @@ def test_dummy_ring_is_complete(counts):
         assert used == grid - border
         dummies = [point for net, points in found.items() if net not in ("PA", "PB") for point in points]
         assert sorted(dummies) == sorted(border)
+
+
+def test_stack_plates_reach_their_nets():
+    found = region_nets(caparray.draw(pair(8, 8, part="stack")), ["met4", "met5"])
+    # the dummy units carry no cap2m, so met5 is on the bottom plates alone
+    assert found["met5"] == ["PA", "PB"]
+    # met4 is the top plates, and the pads at the trunks where met5 goes down to the bottom nets
+    assert found["met4"] == ["PA", "PB", "VSS", "XA", "XB"]
+
+
+def test_stack_sizes_from_schematic():
+    stack = caparray.from_netlist(netlist.read(NETLISTS / "caparray_stack_w5_l5_c16.spice", "caparray_stack_w5_l5_c16"))
+    # cap2m: 0.14 um inside the capm at the sides and top, and above a via3 row 0.44 um from the capm's bottom
+    assert stack.upper == (5 - 0.28, 5 - 0.14 - 0.44)
+    assert stack.capacitors == (Capacitor("T", "B", 16),)
 
 
 def test_rows_are_palindromes():
@@ -189,6 +238,8 @@ def test_sizes_from_schematic():
     ("caparray_mark_unknown", "caparray_mim_w5_l5_c16", "marks Q below ground"),
     ("caparray_varactor_swapped", VARACTOR, "gate on VOUT and its well and substrate on VSS"),
     ("caparray_varactor_few", VARACTOR, "m=48 for 49 units"),
+    ("caparray_stack_turned", "caparray_stack_w5_l5_c16", "must be W=4.72 L=4.42"),
+    ("caparray_stack_swapped", "caparray_stack_w5_l5_c16", "top plate on B and its bottom plate on T"),
 ])
 def test_refused_schematics(case, cell, reason):
     with pytest.raises((NetlistError, DrawError), match=reason):

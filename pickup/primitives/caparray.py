@@ -4,12 +4,13 @@ import re
 from dataclasses import dataclass
 
 from .. import netlist, tech
-from ..draw import Box, Canvas, DrawError
+from ..draw import Box, Canvas, DrawError, cut_positions
 from ..magic import Device, number_name
 from . import guardring
 
-PARTS = {"mim": None, "nlvt": "nfet_01v8_lvt", "plvt": "pfet_01v8_lvt", "varlvt": "cap_var_lvt"}
-NAME = re.compile(r"^caparray_(mim|nlvt|plvt|varlvt)_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)_c(\d+(?:x\d+)*)$")
+# the MOS part under each unit; a stack has cap_mim_m3_2 over each used unit instead
+PARTS = {"mim": None, "stack": None, "nlvt": "nfet_01v8_lvt", "plvt": "pfet_01v8_lvt", "varlvt": "cap_var_lvt"}
+NAME = re.compile(r"^caparray_(mim|stack|nlvt|plvt|varlvt)_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)_c(\d+(?:x\d+)*)$")
 # the ring, the dummies, an nfet part's diffusion and a varactor's well sit on this port
 BODY = "VSS"
 
@@ -25,6 +26,9 @@ DUMMY_MARGIN = 450
 LVTN_INSIDE = 110
 LVTN_OVER = 180
 TRUNK = 500
+# a stack's trunk holds the via4's met4 pad, with its met3 pad a plate spacing clear of the end dummy's plate
+STACK_TRUNK = 1200
+STACK_TRUNK_SPACE = tech.PLATE_SPACE + 400 - STACK_TRUNK // 2
 VARACTOR_WELL_OVER_POLY = 150   # varac.5
 # an end dummy's tie sits this far above its top plate's lower edge, with met2 this far past its via2
 TIE_HEIGHT = 400
@@ -70,7 +74,7 @@ def order(rows):
 
 @dataclass(frozen=True)
 class Array:
-    part: str              # mim, nlvt, plvt or varlvt
+    part: str              # a key of PARTS
     width: float           # capm of one unit, um
     length: float
     capacitors: tuple
@@ -85,7 +89,7 @@ class Array:
         for what, value in (("width", self.width), ("length", self.length)):
             if tech.nm(value) < tech.CAPM_WIDTH:
                 raise DrawError(f"a unit's capm {what} of {value} um is under capm.1's {tech.CAPM_WIDTH / 1000} um")
-        if (self.finger is None) != (self.part == "mim"):
+        if (self.finger is None) != (self.model is None):
             raise DrawError(f"a {self.part} array {'needs' if self.finger is None else 'has no'} MOS part")
         nets = [net for capacitor in self.capacitors for net in (capacitor.top, capacitor.bottom)]
         for capacitor in self.capacitors:
@@ -101,7 +105,7 @@ class Array:
 
     def refuse_below_ground(self):
         # a MOS part's diffusion or n-well on a net below VSS would forward-bias into the substrate
-        if self.part == "mim":
+        if self.model is None:
             return
         for capacitor in self.capacitors:
             if self.part == "nlvt" and capacitor.top != BODY:
@@ -127,6 +131,14 @@ class Array:
     def name(self):
         counts = "x".join(str(count) for count in self.counts)
         return f"caparray_{self.part}_w{number_name(self.width)}_l{number_name(self.length)}_c{counts}"
+
+    @property
+    def upper(self):
+        """The cap2m of a stacked unit, W and L in um, or None."""
+        if self.part != "stack":
+            return None
+        cap2m, _ = upper_cap(tech.nm(self.width), tech.nm(self.length))
+        return cap2m.width / 1000, cap2m.height / 1000
 
     @property
     def per_unit(self):
@@ -166,7 +178,9 @@ def from_netlist(subcircuit):
         capacitors.append(Capacitor(mim.nets[0], mim.nets[1], int(units)))
     if part == "mim" and parts:
         raise netlist.NetlistError(f"{where}: a MIM-only array holds {', '.join(item.name for item in parts)}")
-    if part == "varlvt":
+    if part == "stack":
+        stacked(where, parts, capacitors, float(match.group(2).replace("p", ".")), float(match.group(3).replace("p", ".")))
+    elif part == "varlvt":
         finger = varactors(where, parts, capacitors)
     elif part != "mim":
         transistors = netlist.transistors(subcircuit.__class__(where, subcircuit.ports, parts))
@@ -195,6 +209,27 @@ def from_netlist(subcircuit):
     if array.name != where:
         raise netlist.NetlistError(f"{where}: the schematic describes {array.name}")
     return array
+
+
+def stacked(where, parts, capacitors, width, length):
+    """One cap_mim_m3_2 over each capacitor's units, its plates the other way round, sized as the generator draws it."""
+    if len(parts) != len(capacitors):
+        raise netlist.NetlistError(f"{where}: {len(capacitors)} capacitors need one cap_mim_m3_2 each, "
+                                   f"found {len(parts)}")
+    upper, _ = upper_cap(tech.nm(width), tech.nm(length))
+    size = (upper.width / 1000, upper.height / 1000)
+    for capacitor, item in zip(capacitors, parts):
+        if item.device != "cap_mim_m3_2" or len(item.nets) != 2:
+            raise netlist.NetlistError(f"{where}: {item.name} is a {item.model}, a stack needs cap_mim_m3_2")
+        if item.nets != (capacitor.bottom, capacitor.top):
+            raise netlist.NetlistError(f"{where}: {item.name} must have its top plate on {capacitor.bottom} and its "
+                                       f"bottom plate on {capacitor.top}")
+        if (item.parameters.get("w"), item.parameters.get("l")) != size:
+            raise netlist.NetlistError(f"{where}: {item.name} must be W={size[0]:g} L={size[1]:g}, the cap2m that "
+                                       f"fits over a unit of {width:g} um by {length:g} um")
+        if item.parameters.get("m", 1.0) != capacitor.units:
+            raise netlist.NetlistError(f"{where}: {item.name} has m={item.parameters.get('m', 1.0):g} for "
+                                       f"{capacitor.units} units")
 
 
 def varactors(where, parts, capacitors):
@@ -268,11 +303,20 @@ def band(array, geometry):
     return Band(pitch, capm, strip, bottom, diffusion)
 
 
-def unit_cell(canvas, name, width, length):
-    """capm with its via3 array and met4 top plate; the bottom plate belongs to the row."""
+def unit_cell(canvas, name, width, length, stacked=False):
+    """capm with its via3 and met4 top plate; the bottom plate belongs to the row.
+
+    Under a stack no via3 may sit below the cap2m, so the capm's via3 run in one row along its lower edge and the
+    met4 plate covers the whole capm, to hold the cap2m above it."""
     unit = canvas.child(name)
-    unit.box("capm", Box(0, 0, width, length))
-    inside = Box(0, 0, width, length).grown(-tech.VIA3_FROM_CAPM)
+    capm = Box(0, 0, width, length)
+    unit.box("capm", capm)
+    inside = capm.grown(-tech.VIA3_FROM_CAPM)
+    if stacked:
+        size = tech.CUT_RULES["via3"]["size"]
+        unit.cuts("via3", Box(inside.x0, inside.y0, inside.x1, inside.y0 + size))
+        unit.box("met4", capm)
+        return unit, capm
     unit.cuts("via3", inside)
     cuts = [Box.from_db(shape.bbox()) for shape in unit.cell.shapes(unit.index("via3")).each()]
     first = cuts[0]
@@ -281,6 +325,40 @@ def unit_cell(canvas, name, width, length):
     top = first.grown(tech.CUT_RULES["via3"]["above"][0])
     unit.box("met4", top)
     return unit, top
+
+
+def upper_cap(width, length):
+    """The cap2m over a stacked unit's capm at (0, 0), and the met5 top plate over its via4, in nm."""
+    floor = tech.VIA3_FROM_CAPM + tech.CUT_RULES["via3"]["size"] + tech.VIA3_FROM_CAP2M
+    cap2m = Box(tech.MET4_OVER_CAP2M, floor, width - tech.MET4_OVER_CAP2M, length - tech.MET4_OVER_CAP2M)
+    if min(cap2m.width, cap2m.height) < tech.CAPM_WIDTH:
+        raise DrawError(f"a unit of {width / 1000:g} um by {length / 1000:g} um leaves no room for a cap2m")
+    cuts = via4_cuts(cap2m)
+    if not cuts:
+        raise DrawError(f"a cap2m of {cap2m.width} nm by {cap2m.height} nm holds no via4")
+    first = cuts[0]
+    for box in cuts[1:]:
+        first = first.union(box)
+    return cap2m, first.grown(tech.CUT_RULES["via4"]["above"][0])
+
+
+def via4_cuts(cap2m):
+    rules = tech.CUT_RULES["via4"]
+    inside = cap2m.grown(-tech.VIA4_IN_CAP2M)
+    xs = cut_positions(inside.x0, inside.x1, rules["size"], rules["space"])
+    ys = cut_positions(inside.y0, inside.y1, rules["size"], rules["space"])
+    return [Box(x, y, x + rules["size"], y + rules["size"]) for x in xs for y in ys]
+
+
+def upper_cell(canvas, name, width, length):
+    """cap2m with its via4 and met5 top plate, over a stacked unit's met4."""
+    upper = canvas.child(name)
+    cap2m, plate = upper_cap(width, length)
+    upper.box("cap2m", cap2m)
+    for box in via4_cuts(cap2m):
+        upper.box("via4", box)
+    upper.box("met5", plate)
+    return upper, plate
 
 
 @dataclass
@@ -317,7 +395,7 @@ def draw(array, paths=None, geometries=None, name=None, columns=None):
     width, length = tech.nm(array.width), tech.nm(array.length)
     pitch_x = unit_pitch(array)[0]
     row_geometry = geometries[0] if geometries else None
-    if (array.part == "mim") != (row_geometry is None):
+    if (array.model is None) != (row_geometry is None):
         raise DrawError(f"{array.name}: the MOS part's geometry is {'missing' if row_geometry is None else 'extra'}")
     rows_band = band(array, row_geometry)
     columns = columns or choose_columns(array)
@@ -330,7 +408,10 @@ def draw(array, paths=None, geometries=None, name=None, columns=None):
                                    for index in used] + [(BODY, BODY, None)]
 
     canvas = Canvas(array.name)
-    unit, top_plate = unit_cell(canvas, array.name + "_unit", width, length)
+    stack = array.part == "stack"
+    unit, top_plate = unit_cell(canvas, array.name + "_unit", width, length, stack)
+    if stack:
+        upper, upper_plate = upper_cell(canvas, array.name + "_upper", width, length)
     tie_top = rows_band.capm + top_plate.y0 + TIE_HEIGHT + tech.CUT_RULES["via2"]["size"] // 2 + TIE_OVER_VIA2
     if tie_top + tech.SPACE["met2"] > rows_band.bottom.y0:
         raise DrawError(f"{array.name}: a unit {array.length} um long leaves no room between the end dummies' ties "
@@ -361,7 +442,10 @@ def draw(array, paths=None, geometries=None, name=None, columns=None):
     row_x0, row_x1 = tech.snap_down(row_x0), tech.snap_up(row_x1)
 
     trunks = {}
-    sides = [(row_x0 - TRUNK_SPACE - TRUNK, row_x0 - TRUNK_SPACE), (row_x1 + TRUNK_SPACE, row_x1 + TRUNK_SPACE + TRUNK)]
+    # a stack's trunk also takes each row's met5 down to met2 through a met3 island, which must keep clear of the plates
+    trunk, space = (STACK_TRUNK, STACK_TRUNK_SPACE) if stack else (TRUNK, TRUNK_SPACE)
+    sides = [(row_x0 - space - trunk, row_x0 - space), (row_x1 + space, row_x1 + space + trunk)]
+    drops = {}
     for index in range(len(array.capacitors)):
         trunks[index] = Box(sides[index][0], 0, sides[index][1], 1)
     units = {}
@@ -384,6 +468,9 @@ def draw(array, paths=None, geometries=None, name=None, columns=None):
         # top plates, bridged unit to unit
         for left, right in zip(positions, positions[1:]):
             bridge(canvas, row, left, right, width, capm_y, top_plate)
+        if stack and index is not None:
+            drops.setdefault(index, []).append(upper_row(canvas, upper, upper_plate, positions[1:-1], capm_y,
+                                                         trunks[index], index))
         strip = Box(row_x0, base + rows_band.strip.y0, row_x1, base + rows_band.strip.y1)
         bottom_strip = Box(row_x0, base + rows_band.bottom.y0, row_x1, base + rows_band.bottom.y1)
         # each end dummy ties its plates to the row's top net and down to the strip
@@ -430,6 +517,8 @@ def draw(array, paths=None, geometries=None, name=None, columns=None):
     for index, capacitor in enumerate(array.capacitors):
         trunk = trunks[index]
         bottom_trunk = Box(trunk.x0, low[2].y0, trunk.x1, high[2].y1)
+        for pad in drops.get(index, []):
+            bottom_trunk = bottom_trunk.union(Box(trunk.x0, pad.y0, trunk.x1, pad.y1))
         canvas.box("met2", bottom_trunk)
         canvas.port(capacitor.bottom, "met2", bottom_trunk)
         if capacitor.top != BODY:
@@ -438,6 +527,29 @@ def draw(array, paths=None, geometries=None, name=None, columns=None):
             canvas.port(capacitor.top, "met1", top_trunk)
     canvas.port(BODY, "met1", ring.top)
     return Drawn(canvas, columns, used, units, ring.outline)
+
+
+def upper_row(canvas, upper, plate, positions, capm_y, trunk, index):
+    """A row's cap_mim_m3_2 over its used units, their met5 bridged, and a met5 strip to the capacitor's trunk.
+
+    Returns the met2 pad of the via stack that takes the met5 down to the trunk."""
+    for x in positions:
+        canvas.instance(upper, x, capm_y)
+    for left, right in zip(positions, positions[1:]):
+        canvas.box("met5", Box(left + plate.x1, capm_y + plate.y0, right + plate.x0, capm_y + plate.y1))
+    middle = capm_y + tech.snap_down((plate.y0 + plate.y1) // 2)
+    x = tech.snap_down((trunk.x0 + trunk.x1) // 2)
+    reach = positions[0] + plate.x0 if index == 0 else positions[-1] + plate.x1
+    # via4's own met5 pad is narrower than met5's least width, so the strip runs past it and a wide pad covers it
+    rules = tech.CUT_RULES["via4"]
+    width = tech.WIDTH["met5"]
+    height = tech.snap_up(-(-tech.AREA["met5"] // width))
+    far = x - width // 2 if index == 0 else x + width // 2
+    canvas.box("met5", Box(min(far, reach), middle - width // 2, max(far, reach), middle + width // 2))
+    canvas.box("met5", Box.around(x, middle, width, height))
+    cut(canvas, "via4", x, middle)
+    canvas.box("met4", Box.around(x, middle, rules["size"] + 2 * rules["below"][0], rules["size"] + 2 * rules["below"][0]))
+    return canvas.via("met2", "met4", x, middle)["met2"]
 
 
 def cut(canvas, name, x, y):

@@ -55,9 +55,10 @@ Device sizes are written in one place, the schematic. A layout generator refuses
 | `caparray_nlvt_w10_l10_c49` | one capacitor of about 50 pF, as COUT | 49 units of a 10 um by 10 um MIM over an nfet_01v8_lvt in inversion, W 10.19 um and L 10.55 um a unit |
 | `caparray_varlvt_w10_l10_c49` | the same with a varactor part | 49 units of a 10 um by 10 um MIM over a cap_var_lvt, W 10.18 um and L 9.6 um a unit |
 | `caparray_mim_w5_l5_c16` | one capacitor, MIM alone | 16 units of a 5 um by 5 um MIM |
+| `caparray_stack_w5_l5_c16` | one capacitor, two MIMs stacked | 16 units of a 5 um by 5 um cap_mim_m3_1 with a 4.72 um by 4.42 um cap_mim_m3_2 over each |
 | `pump` | the assembled pump | not drawn yet |
 
-A cell's name carries its sizes: the device, the finger width after `w`, L after `l` and the fingers after `f` (the input's for a mirror, a side's for a pair, each device's for a switch). A switch's name also carries, after `i`, the largest current it must carry in uA, because no schematic holds it. A capacitor array's name carries its unit's MOS part (`mim` for none), the capm's width and length, and each capacitor's unit count after `c`.
+A cell's name carries its sizes: the device, the finger width after `w`, L after `l` and the fingers after `f` (the input's for a mirror, a side's for a pair, each device's for a switch). A switch's name also carries, after `i`, the largest current it must carry in uA, because no schematic holds it. A capacitor array's name carries its unit's MOS part (`mim` for none, `stack` for a second MIM over the first), the capm's width and length, and each capacitor's unit count after `c`.
 
 A mirror is one row of fingers on a shared diffusion. Fingers pair up on a shared drain, the input's pairs are spread evenly among the output's, and a dummy finger with its gate on the source sits at each end. The drains and the source run on metal2 rails below the row, the gates on a metal1 bus above it. Each primitive draws its own guard ring, a p-tap ring for NMOS and an n-tap ring in an n-well for PMOS.
 
@@ -67,13 +68,13 @@ Each row's drains and tail run on metal2 rails below it and its gates on two met
 
 A switch is one row of fingers with source and drain contacts alternating, its gates on a metal1 bus and its source and drain on metal2 straps below the row. A strap is made as wide as the switch's current needs at 2.8 mA per um of metal width, and never narrower than a rail. A contact between two fingers carries two fingers' share through one via1, which may carry 0.29 mA, so a switch whose current needs more is refused and needs more fingers. Both limits are the kit's average-current figures at 90 C, stated once in `pickup/tech.py`, and we hold a switch's largest current to them, not its average. The transmission gate puts its PMOS, in its own n-tap ring, to the right of its NMOS in its p-tap ring, on the same two straps.
 
-A capacitor array is a grid of unit capacitors in rows. Each used row holds units of one capacitor, and the rows run as a palindrome (ABBA for two equal capacitors), so each capacitor's centroid is the array's centre in both directions. A full ring of dummy units surrounds the used ones. The dummy rows at the top and bottom have every plate on VSS, and the end dummy at each end of a used row has both plates tied to the row's top net. A unit is a capm over its row's met3 bottom plate, with via3 over the capm up to its met4 top plate. The used units of a row share one bottom plate, and met4 bridges as tall as the plates join their top plates. An optional MOS part under each unit sits in parallel, its gate tied to the bottom plate and its other terminal to the row's metal1 strip. That part is an nfet_01v8_lvt or a cap_var_lvt with its lower terminal on VSS, or a pfet_01v8_lvt in its row's own n-well with well, source and drain on the top net. No via2 may sit under a capm, so the bottom plate reaches a met2 strip along the row through one via2 in each gap between units. Every row's strips run its full length. They meet a metal1 trunk (top) and a met2 trunk (bottom) at their capacitor's side of the array, the first capacitor's at the left and the second's at the right. Both trunks span all used rows, so every unit has the same wiring and each capacitor the same length of strip and trunk. A p-tap guard ring on VSS encloses the array.
+A capacitor array is a grid of unit capacitors in rows. Each used row holds units of one capacitor, and the rows run as a palindrome (ABBA for two equal capacitors), so each capacitor's centroid is the array's centre in both directions. A full ring of dummy units surrounds the used ones. The dummy rows at the top and bottom have every plate on VSS, and the end dummy at each end of a used row has both plates tied to the row's top net. A unit is a capm over its row's met3 bottom plate, with via3 over the capm up to its met4 top plate. The used units of a row share one bottom plate, and met4 bridges as tall as the plates join their top plates. An optional MOS part under each unit sits in parallel, its gate tied to the bottom plate and its other terminal to the row's metal1 strip. That part is an nfet_01v8_lvt or a cap_var_lvt with its lower terminal on VSS, or a pfet_01v8_lvt in its row's own n-well with well, source and drain on the top net. A stacked unit has a cap_mim_m3_2 over its met4 instead, with its met5 top plate on the bottom net. No via3 may sit under a cap2m, so the capm's via3 run in one row along its lower edge, and the cap2m is 0.14 um inside the capm at the other three sides. The dummy units carry no cap2m. A row's met5 plates are bridged like its met4 plates, and a met5 strip takes them over the end dummy to their capacitor's trunk, where a via stack brings them down to the met2 trunk. No via2 may sit under a capm, so the bottom plate reaches a met2 strip along the row through one via2 in each gap between units. Every row's strips run its full length. They meet a metal1 trunk (top) and a met2 trunk (bottom) at their capacitor's side of the array, the first capacitor's at the left and the second's at the right. Both trunks span all used rows, so every unit has the same wiring and each capacitor the same length of strip and trunk. A p-tap guard ring on VSS encloses the array.
 
 The generator takes the row width nearest a square outline among those that keep every capacitor in whole rows about the middle. It refuses counts with no such width (two capacitors whose row counts are both odd, for example), more than two capacitors, and a MOS part too wide or too long for its unit, and says what size would fit. It also refuses a MOS part whose n-well or diffusion would sit on a net that the schematic marks as going below ground. A schematic marks those nets in a code block with the comment `* below_ground NET ...`, which xschem writes into the netlist. Gates and MIM plates may sit on such a net, so a flying capacitor's pfet takes the phase on its gate.
 
 ## Capacitor arrays
 
-Four benches run an AC analysis at 1 MHz on the extracted arrays, each at the bias its capacitors see in the pump. The flying pair has X at 0.5 V and the phases at -0.5 V, the recharge half of the cycle at VIN 0.5 V, and the output capacitors have VOUT at 1.0 V. `benches/capacitor_density.py` then gives each array's density over its drawn area, ring and dummies included, and over the used units' pitch alone, which a large array approaches.
+Five benches run an AC analysis at 1 MHz on the extracted arrays, each at the bias its capacitors see in the pump. The flying pair has X at 0.5 V and the phases at -0.5 V, the recharge half of the cycle at VIN 0.5 V, and the output capacitors have VOUT at 1.0 V. `benches/capacitor_density.py` then gives each array's density over its drawn area, ring and dummies included, and over the used units' pitch alone, which a large array approaches.
 
 | Cell | Unit | Capacitance at tt, ss_cold, ff_hot | Drawn area | Density over drawn area, tt | Density over the units' pitch, tt |
 |---|---|---|---|---|---|
@@ -81,14 +82,17 @@ Four benches run an AC analysis at 1 MHz on the extracted arrays, each at the bi
 | `caparray_varlvt_w10_l10_c49` | MIM over varactor | 50.1, 46.4, 53.7 pF | 10,540 um2 | 4.76 fF/um2 | 8.22 fF/um2 |
 | `caparray_plvt_w5_l5_c8x8` | MIM over pfet | 1.762, 1.651, 1.847 pF each | 1,572 um2 | 2.24 fF/um2 | 5.82 fF/um2 |
 | `caparray_mim_w5_l5_c16` | MIM alone | 0.903, 0.782, 1.036 pF | 1,510 um2 | 0.60 fF/um2 | 1.49 fF/um2 |
+| `caparray_stack_w5_l5_c16` | two MIMs stacked | 1.658, 1.434, 1.905 pF | 1,574 um2 | 1.05 fF/um2 | 2.74 fF/um2 |
 
 These figures come from `signoff run signoff/pump.toml` on the extracted cells at this commit. At these sizes the ring, the dummies and the trunks take 42% of the nfet array and 60% of the MIM-only one, so the sizing code must size from the drawn densities, not from the devices' own. The nfet array holds its capacitance better at ss_cold than the varactor array, so COUT takes the nfet.
 
-At tt the flying pair's two capacitors differ by 0.14%. The outer capacitor of an ABBA pair lies next to the dummy rows on VSS, so its plates see more capacitance to VSS than the inner one's: 52.2 fF against 42.8 fF from X, and 13.1 fF against 7.0 fF from the phase. The X figures leave out the n-well's junction to the substrate, because neither the kit's models nor Magic's extraction carry a well diode. With 0 V across it, the delivering half of the cycle, a flying capacitor falls to 0.846 pF. The MIM-only array has 30.5 fF to VSS from its top plate and 21.6 fF from its bottom plate.
+At tt the flying pair's two capacitors differ by 0.14%. The outer capacitor of an ABBA pair lies next to the dummy rows on VSS, so its plates see more capacitance to VSS than the inner one's: 52.2 fF against 42.8 fF from X, and 13.1 fF against 7.0 fF from the phase. The X figures leave out the n-well's junction to the substrate, because neither the kit's models nor Magic's extraction carry a well diode. With 0 V across it, the delivering half of the cycle, a flying capacitor falls to 0.846 pF. The MIM-only array has 30.5 fF to VSS from its top plate and 21.6 fF from its bottom plate, the stacked one 30.2 fF and 26.1 fF.
 
-Each array's measured capacitance is also compared with a hand figure, the used units' capm area at 2.06 fF/um2 plus their gate area at 7.37 fF/um2 (nfet) or 8.15 fF/um2 (varactor). Those densities come from the charge-timing probe of the plan at tt and 27 C, and it gives none for the pfet. The measured over hand ratio is 1.037 for the nfet array, 1.020 for the varactor array and 1.096 for the MIM-only one, whose wiring adds most of its 10%.
+With 5 um units the stack gives 1.84 times the MIM alone in 4% more drawn area, not twice, because its cap2m is smaller than its capm by the via3 row and the cap2m's enclosure. Over the units' pitch it gives 2.74 fF/um2, where the plan's area budget counted 4.12 fF/um2 of footprint.
 
-The rows `output_cap`, `output_cap_var` (at least 35 pF, the least COUT for 20 mV of ripple), `output_cap_hand`, `output_cap_var_hand`, `mim_array_hand` (0.85 to 1.15 at tt), `flying_pair_match` (at most 0.5%) and `mim_array` in `signoff/library.toml` are the project's own and not in the locked specification.
+Each array's measured capacitance is also compared with a hand figure, the used units' capm area at 2.06 fF/um2 plus their gate area at 7.37 fF/um2 (nfet) or 8.15 fF/um2 (varactor), or their cap2m area at 2.06 fF/um2 (stack). The transistor, varactor and capm densities come from the charge-timing probe of the plan at tt and 27 C, which gives none for the pfet, and the cap2m's from `benches/mim_stack_density.sp`. The measured over hand ratio is 1.037 for the nfet array, 1.020 for the varactor array, 1.096 for the MIM-only one and 1.097 for the stack, whose wiring adds most of their 10%.
+
+The rows `output_cap`, `output_cap_var` (at least 35 pF, the least COUT for 20 mV of ripple), `output_cap_hand`, `output_cap_var_hand`, `mim_array_hand`, `mim_stack_hand` (0.85 to 1.15 at tt), `flying_pair_match` (at most 0.5%), `mim_array` and `mim_stack` in `signoff/library.toml` are the project's own and not in the locked specification.
 
 The fault `open_cap_plate` (`tests/faults/open_cap_plate.patch`) drops both met4 bridges of the first used unit of the first used row, which leaves that unit's top plate open. Signoff's faults check applies it to a copy, remakes the layouts and requires the LVS of `caparray_nlvt_w10_l10_c49` to fail. It does, with one cap_mim_m3_1 more in the layout and a net that holds a single top plate.
 
@@ -131,6 +135,6 @@ These figures come from `signoff run signoff/pump.toml` on the extracted cells. 
 | `pickup/` | `tech.py`, `draw.py`, `magic.py`, `netlist.py`, `checks.py`, `cells.py`, `capacitance.py`, `primitives/` and `tables/` (the C(V) tables and their generator) |
 | `xschem/` | one schematic per cell |
 | `signoff/` | configurations, the locked limits and `pending` |
-| `benches/` | ngspice decks; `mim_stack_density.sp` measures the MIM alone and stacked, `diffpair_tail.sp` the input pairs' source voltage, the four `*_ac.sp` decks the capacitor arrays, and `capacitor_density.py` their densities |
+| `benches/` | ngspice decks; `mim_stack_density.sp` measures the MIM alone and stacked, `diffpair_tail.sp` the input pairs' source voltage, the five `*_ac.sp` decks the capacitor arrays, and `capacitor_density.py` their densities |
 | `tests/` | pytest, with our own inputs in `tests/cases/` and the faults' patches in `tests/faults/` |
 | `doc/` | `design_review.rst`, the project's table of the design review |
