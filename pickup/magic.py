@@ -1,6 +1,5 @@
 """Transistors from Magic's sky130 generators, one Magic process a build."""
 
-import os
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -81,13 +80,10 @@ def script(devices, folder):
 
 
 def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DeviceError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    if not path.is_file():
-        raise DeviceError(f"{path} is missing")
-    return path
+    try:
+        return tech.kit_file("libs.tech/magic/sky130A.magicrc")
+    except tech.KitError as error:
+        raise DeviceError(str(error)) from None
 
 
 def generate(devices, folder):

@@ -5,6 +5,9 @@ Rule names and values are those of the kit's periphery rules, as the KLayout dec
 Lengths are in nm, the database unit of every layout we write.
 """
 
+import os
+from pathlib import Path
+
 DBU_UM = 0.001
 GRID = 5
 
@@ -120,3 +123,18 @@ def nm(um):
     if abs(value - um * 1000) > 1e-6 or not on_grid(value):
         raise ValueError(f"{um} um is not on the {GRID} nm grid")
     return value
+
+
+class KitError(ValueError):
+    pass
+
+
+def kit_file(relative):
+    """A file of the sky130A kit under $PDK_ROOT; a missing root or file is an error."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / relative
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    return path

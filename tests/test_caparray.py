@@ -139,6 +139,7 @@ def test_stack_sizes_from_schematic():
 
 
 def test_rows_are_palindromes():
+    assert caparray.draw(pair(8, 8), columns=4).rows == [0, 1, 1, 0]
     assert caparray.order([2, 2]) == [0, 1, 1, 0]
     assert caparray.order([4, 2]) == [0, 1, 0, 0, 1, 0]
     assert caparray.order([2, 1]) == [0, 1, 0]
@@ -169,6 +170,14 @@ def test_refused_counts(counts, reason):
 def test_refused_columns():
     with pytest.raises(DrawError, match="do not keep every capacitor"):
         caparray.draw(pair(8, 8), columns=8)
+
+
+def test_two_capacitors_share_only_vss():
+    finger = (1, 2.55)
+    shared = (Capacitor("VSS", "B1", 4), Capacitor("VSS", "B2", 4))
+    assert Array("nlvt", 2, 2, shared, finger).counts == [4, 4]
+    with pytest.raises(DrawError, match="two capacitors share a net"):
+        Array("mim", 2, 2, (Capacitor("T", "B1", 4), Capacitor("T", "B2", 4)))
 
 
 def test_three_capacitors_refused():

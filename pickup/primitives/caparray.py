@@ -22,18 +22,19 @@ BOTTOM_STRIP = 370
 END_GAP = 2 * tech.PLATE_OVER_CAPM + tech.PLATE_SPACE
 # the end dummy's plate reaches this far outward, to hold the via3 that ties its plates together
 DUMMY_MARGIN = 450
-# the generators' lvtn: inside the diffusion's ends, past its sides
-LVTN_INSIDE = 110
-LVTN_OVER = 180
-TRUNK = 500
-# a stack's trunk holds the via4's met4 pad, with its met3 pad a plate spacing clear of the end dummy's plate
-STACK_TRUNK = 1200
-STACK_TRUNK_SPACE = tech.PLATE_SPACE + 400 - STACK_TRUNK // 2
-VARACTOR_WELL_OVER_POLY = 150   # varac.5
 # an end dummy's tie sits this far above its top plate's lower edge, with met2 this far past its via2
 TIE_HEIGHT = 400
 TIE_OVER_VIA2 = 85
+# trunks: their width and their room from the rows
+TRUNK = 500
 TRUNK_SPACE = 300
+# a stack's trunk holds the via4's met4 pad, with its met3 pad a plate spacing clear of the end dummy's plate
+STACK_TRUNK = 1200
+STACK_TRUNK_SPACE = tech.PLATE_SPACE + 400 - STACK_TRUNK // 2
+# the generators' lvtn: inside the diffusion's ends, past its sides
+LVTN_INSIDE = 110
+LVTN_OVER = 180
+VARACTOR_WELL_OVER_POLY = 150   # varac.5
 TAP_TO_DIFFUSION = tech.DIFFTAP_SPACE
 # from the top of an nfet's poly to the next row's tap
 POLY_TO_TAP = 270
@@ -91,7 +92,7 @@ class Array:
                 raise DrawError(f"a unit's capm {what} of {value} um is under capm.1's {tech.CAPM_WIDTH / 1000} um")
         if (self.finger is None) != (self.model is None):
             raise DrawError(f"a {self.part} array {'needs' if self.finger is None else 'has no'} MOS part")
-        nets = [net for capacitor in self.capacitors for net in (capacitor.top, capacitor.bottom)]
+        nets = [net for capacitor in self.capacitors for net in (capacitor.top, capacitor.bottom) if net != BODY]
         for capacitor in self.capacitors:
             if capacitor.top == capacitor.bottom or BODY == capacitor.bottom:
                 raise DrawError(f"a capacitor from {capacitor.top} to {capacitor.bottom} is shorted or has its "
@@ -115,7 +116,7 @@ class Array:
                 raise DrawError(f"a varactor part's n-well sits at {BODY}, so its capacitor's top plate must be "
                                 f"{BODY}, not {capacitor.top}")
             if capacitor.top in self.below_ground:
-                raise DrawError(f"{self.model} part: its {'n-well and ' if self.part == 'plvt' else ''}diffusion "
+                raise DrawError(f"{self.model} part: its {'diffusion' if self.part == 'nlvt' else 'n-well'} "
                                 f"would sit on {capacitor.top}, which the schematic marks as going below ground; "
                                 f"use a MIM alone there")
 
@@ -162,6 +163,7 @@ def from_netlist(subcircuit):
     if not match:
         raise netlist.NetlistError(f"'{where}' is not caparray_PART_wW_lL_cCOUNTS")
     part = match.group(1)
+    width, length = (float(group.replace("p", ".")) for group in match.group(2, 3))
     mims = [item for item in subcircuit.instances if item.device == "cap_mim_m3_1"]
     parts = [item for item in subcircuit.instances if item not in mims]
     capacitors, finger = [], None
@@ -169,8 +171,7 @@ def from_netlist(subcircuit):
         for key in ("w", "l"):
             if key not in mim.parameters:
                 raise netlist.NetlistError(f"{where}: {mim.name} has no {key.upper()}")
-        if (mim.parameters["w"], mim.parameters["l"]) != (float(match.group(2).replace("p", ".")),
-                                                           float(match.group(3).replace("p", "."))):
+        if (mim.parameters["w"], mim.parameters["l"]) != (width, length):
             raise netlist.NetlistError(f"{where}: {mim.name} is not a unit of the name's size")
         units = mim.parameters.get("m", 1.0)
         if units != int(units) or len(mim.nets) != 2:
@@ -179,7 +180,7 @@ def from_netlist(subcircuit):
     if part == "mim" and parts:
         raise netlist.NetlistError(f"{where}: a MIM-only array holds {', '.join(item.name for item in parts)}")
     if part == "stack":
-        stacked(where, parts, capacitors, float(match.group(2).replace("p", ".")), float(match.group(3).replace("p", ".")))
+        stacked(where, parts, capacitors, width, length)
     elif part == "varlvt":
         finger = varactors(where, parts, capacitors)
     elif part != "mim":
@@ -201,8 +202,7 @@ def from_netlist(subcircuit):
             if finger not in (None, size):
                 raise netlist.NetlistError(f"{where}: the MOS parts differ in size")
             finger = size
-    array = Array(part, float(match.group(2).replace("p", ".")), float(match.group(3).replace("p", ".")),
-                  tuple(capacitors), finger, frozenset(subcircuit.below_ground))
+    array = Array(part, width, length, tuple(capacitors), finger, frozenset(subcircuit.below_ground))
     nets = {net for capacitor in capacitors for net in (capacitor.top, capacitor.bottom)} | {BODY}
     if set(subcircuit.ports) != nets:
         raise netlist.NetlistError(f"{where}: ports {subcircuit.ports} are not the plates and {BODY}")
@@ -292,15 +292,14 @@ def band(array, geometry):
         most = (tech.nm(array.finger[0]) - (needed - pitch) - tech.GRID) / 1000
         raise DrawError(f"{array.name}: a MOS part {array.finger[0]} um wide needs a row pitch of {needed} nm, "
                         f"the unit's plates give {pitch} nm; make it at most {most:.3f} um wide")
-    # the plate must hold the via2 over the bottom strip
+    # the plate must enclose the via2 over the bottom strip, from its centre out to the plate's edge
     via = tech.CUT_RULES["via2"]
-    reach = via["size"] // 2 + via["above"][1] + tech.PLATE_OVER_CAPM
-    capm = min(max(END_GAP // 2, middle + reach - length - 2 * tech.PLATE_OVER_CAPM), middle - reach + 2 * tech.PLATE_OVER_CAPM)
-    capm = tech.snap_down(capm)
-    if capm + length + tech.PLATE_OVER_CAPM < middle + via["size"] // 2 + via["above"][1] or \
-            capm - tech.PLATE_OVER_CAPM > middle - via["size"] // 2 - via["above"][1]:
-        raise DrawError(f"{array.name}: the bottom strip at {middle} nm lies outside a plate of {length} nm")
-    return Band(pitch, capm, strip, bottom, diffusion)
+    enclosure = via["size"] // 2 + via["above"][1]
+    lowest = middle + enclosure - tech.PLATE_OVER_CAPM - length
+    highest = middle - enclosure + tech.PLATE_OVER_CAPM
+    if lowest > highest:
+        raise DrawError(f"{array.name}: a plate of {length} nm cannot hold the bottom strip's via2")
+    return Band(pitch, min(max(END_GAP // 2, lowest), highest), strip, bottom, diffusion)
 
 
 def unit_cell(canvas, name, width, length, stacked=False):
@@ -319,12 +318,16 @@ def unit_cell(canvas, name, width, length, stacked=False):
         return unit, capm
     unit.cuts("via3", inside)
     cuts = [Box.from_db(shape.bbox()) for shape in unit.cell.shapes(unit.index("via3")).each()]
-    first = cuts[0]
-    for cut in cuts[1:]:
-        first = first.union(cut)
-    top = first.grown(tech.CUT_RULES["via3"]["above"][0])
+    top = outline(cuts).grown(tech.CUT_RULES["via3"]["above"][0])
     unit.box("met4", top)
     return unit, top
+
+
+def outline(boxes):
+    first = boxes[0]
+    for box in boxes[1:]:
+        first = first.union(box)
+    return first
 
 
 def upper_cap(width, length):
@@ -336,10 +339,7 @@ def upper_cap(width, length):
     cuts = via4_cuts(cap2m)
     if not cuts:
         raise DrawError(f"a cap2m of {cap2m.width} nm by {cap2m.height} nm holds no via4")
-    first = cuts[0]
-    for box in cuts[1:]:
-        first = first.union(box)
-    return cap2m, first.grown(tech.CUT_RULES["via4"]["above"][0])
+    return cap2m, outline(cuts).grown(tech.CUT_RULES["via4"]["above"][0])
 
 
 def via4_cuts(cap2m):
@@ -366,8 +366,6 @@ class Drawn:
     canvas: Canvas
     columns: int
     rows: list          # capacitor index of each used row, bottom to top
-    units: dict         # capacitor index, or None for a dummy -> capm boxes
-    outline: Box
 
 
 def unit_pitch(array):
@@ -448,15 +446,12 @@ def draw(array, paths=None, geometries=None, name=None, columns=None):
     drops = {}
     for index in range(len(array.capacitors)):
         trunks[index] = Box(sides[index][0], 0, sides[index][1], 1)
-    units = {}
     bands = []
     for row, (top, bottom, index) in enumerate(nets):
         base = row * rows_band.pitch
         capm_y = base + rows_band.capm
-        for column, x in enumerate(positions):
-            unit_box = Box(x, capm_y, x + width, capm_y + length)
+        for x in positions:
             canvas.instance(unit, x, capm_y)
-            units.setdefault(index if 0 < column < columns + 1 else None, []).append(unit_box)
         # bottom plates: the used units' in one piece, each end dummy's its own
         canvas.box("met3", Box(positions[1], capm_y, positions[columns] + width, capm_y + length)
                    .grown(tech.PLATE_OVER_CAPM))
@@ -467,7 +462,7 @@ def draw(array, paths=None, geometries=None, name=None, columns=None):
             canvas.box("met3", plate)
         # top plates, bridged unit to unit
         for left, right in zip(positions, positions[1:]):
-            bridge(canvas, row, left, right, width, capm_y, top_plate)
+            bridge(canvas, "met4", left, right, capm_y, top_plate)
         if stack and index is not None:
             drops.setdefault(index, []).append(upper_row(canvas, upper, upper_plate, positions[1:-1], capm_y,
                                                          trunks[index], index))
@@ -526,7 +521,7 @@ def draw(array, paths=None, geometries=None, name=None, columns=None):
             canvas.box("met1", top_trunk)
             canvas.port(capacitor.top, "met1", top_trunk)
     canvas.port(BODY, "met1", ring.top)
-    return Drawn(canvas, columns, used, units, ring.outline)
+    return Drawn(canvas, columns, used)
 
 
 def upper_row(canvas, upper, plate, positions, capm_y, trunk, index):
@@ -536,7 +531,7 @@ def upper_row(canvas, upper, plate, positions, capm_y, trunk, index):
     for x in positions:
         canvas.instance(upper, x, capm_y)
     for left, right in zip(positions, positions[1:]):
-        canvas.box("met5", Box(left + plate.x1, capm_y + plate.y0, right + plate.x0, capm_y + plate.y1))
+        bridge(canvas, "met5", left, right, capm_y, plate)
     middle = capm_y + tech.snap_down((plate.y0 + plate.y1) // 2)
     x = tech.snap_down((trunk.x0 + trunk.x1) // 2)
     reach = positions[0] + plate.x0 if index == 0 else positions[-1] + plate.x1
@@ -572,11 +567,11 @@ def tie(canvas, x, outward, width, capm_y, top_plate, strip):
     canvas.via("met1", "met2", via_x, strip.center[1])
 
 
-def bridge(canvas, row, left, right, width, capm_y, top_plate):
-    """met4 from one unit's top plate to the next one's, as tall as the plates.
+def bridge(canvas, layer, left, right, capm_y, plate):
+    """A top plate to the next unit's, as tall as the plates.
 
     A lower bridge leaves two short pieces within 0.4 um of the plates' wide metal, which Magic's met4.5a refuses."""
-    canvas.box("met4", Box(left + top_plate.x1, capm_y + top_plate.y0, right + top_plate.x0, capm_y + top_plate.y1))
+    canvas.box(layer, Box(left + plate.x1, capm_y + plate.y0, right + plate.x0, capm_y + plate.y1))
 
 
 def diffusion_gaps(array, placements):

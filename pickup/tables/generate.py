@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 from string import Template
 
-from .. import capacitance
+from .. import capacitance, tech
 
 FOLDER = Path(__file__).parent
 DECK = FOLDER / "cv.sp"
@@ -40,13 +40,10 @@ def known(name, names, kind):
 
 
 def library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not path.is_file():
-        raise SimulationError(f"{path} is missing")
-    return path
+    try:
+        return tech.kit_file("libs.tech/combined/sky130.lib.spice")
+    except tech.KitError as error:
+        raise SimulationError(str(error)) from None
 
 
 def deck(corner):
