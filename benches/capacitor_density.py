@@ -1,7 +1,4 @@
-"""Capacitance per um2 of a capacitor array, from a bench's printed values, the array's GDS and its netlist.
-
-PREFIX_density is over the drawn area, ring and dummies included. PREFIX_unit_density is over the used units'
-pitch alone, which a large array approaches as its ring and dummies become a small part of it."""
+"""Capacitance per um2 of a capacitor array, from a bench's printed values, the array's GDS and its netlist."""
 
 import argparse
 import os

@@ -3,7 +3,7 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
-from pickup import checks, magic, netlist, tech
+from pickup import cells, checks, magic, netlist, tech
 from pickup.draw import DrawError
 from pickup.netlist import NetlistError
 from pickup.primitives import caparray
@@ -316,3 +316,14 @@ def test_too_long_a_part_refused_and_its_suggestion_drawn(devices):
     array, paths, geometries, _ = mos_array("nlvt", (4, round(suggested + 0.005, 3)), devices)
     with pytest.raises(DrawError, match="shorten L"):
         caparray.draw(array, paths, geometries)
+
+
+def test_build_check_counts_the_rows_tap_strips(devices):
+    array, paths, geometries, _ = mos_array("nlvt", (4, 5.55), devices)
+    drawn = caparray.draw(array, paths, geometries)
+    rows = sum(array.counts) // drawn.columns + 2
+    ports = ["P", "VSS"]
+    assert cells.problems(drawn.canvas, ports, ["VSS"], rings=1, strips=rows) == []
+    for wrong in (rows - 1, rows + 1):
+        found = cells.problems(drawn.canvas, ports, ["VSS"], rings=1, strips=wrong)
+        assert found == [f"the tap has {rows} pieces besides its rings, the cell has {wrong} tap strips"]
