@@ -84,12 +84,10 @@ CAPM_SPACE = 840           # capm.2a
 PLATE_SPACE = 1200         # capm.2b, between bottom plates, and from a bottom plate to other met3
 PLATE_OVER_CAPM = 140      # capm.3
 VIA3_FROM_CAPM = 140       # capm.4 inside, capm.5 outside
-VIA2_FROM_CAPM = 100       # capm.8 in Magic's rules; no via2 lies under capm
 # cap_mim_m3_2 stacked over it: cap2m over a met4 bottom plate, met5 top plate through via4
 MET4_OVER_CAP2M = 140      # cap2m.3
 VIA4_IN_CAP2M = 200        # cap2m.4
 VIA3_FROM_CAP2M = 100      # Magic keeps via3 80 nm clear of cap2m
-CAP2M_TO_MET4 = 1340       # Magic's cap2m.11, to met4 that is not the plate under it
 
 # devices the specification allows
 MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
