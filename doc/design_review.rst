@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the pump's own table of the findings against the plan. For each finding it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. So far the project has built the layout library's device generation and its mirror, differential pair, switch, guard-ring and capacitor-array cells, with the C(V) tables of the arrays' MOS parts. Six benches run, the input pair's source voltage of finding M8 and the five capacitor arrays' capacitance. For every other finding the last column names what we still have to build.
+This is the pump's own table of the findings against the plan. For each finding it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. So far the project has built the layout library's device generation and its mirror, differential pair, switch, guard-ring and capacitor-array cells, with the C(V) tables of the arrays' MOS parts, and the first part of the pump's sizing (``doc/sizing.md``). Six benches run, the input pair's source voltage of finding M8 and the five capacitor arrays' capacitance. For every other finding the last column names what we still have to build.
 
 Serious findings
 ----------------
@@ -21,7 +21,7 @@ These are items 1 to 11 of the Design review of the pump plan.
      - At ss, -20 C, VIN 0.45 V and 5 uA, an output switch gated by the other flying node runs out of drive while its node is still well above VOUT. No width delivers the 0.31 pC per packet the load needs, so VOUT collapses while the linear model still shows headroom.
      - serious
      - Each output switch's gate is driven from the complementary boosted phase, referenced as item 11 describes. The sizing model carries the switch cut-off.
-     - Droop bench of the rectifier core at ss_cold, 0.45 V, and the output row at the same point (neither built yet).
+     - The sizing's packet model reproduces the failing case (``tests/test_sizing_model.py``): from 5 to 160 um the switch delivers 0.155 to 0.267 pC, and at 20 um the model's 0.200 pC agrees with ngspice's 0.210 pC. The design point's output switches are gated as the fix says. The droop bench of the rectifier core and the output row at ss_cold, 0.45 V are not built yet.
    * - 2
      - At VIN 0.6 V and 85 C a varactor with its well on the boosted phase pulls the well to -0.6 V, and the well diode conducts about 117 uA that neither the model nor extraction shows. Turned the other way round, the varactor loses most of its capacitance and the output row fails at ss_cold.
      - serious
@@ -31,7 +31,7 @@ These are items 1 to 11 of the Design review of the pump plan.
      - Halving one of the 16 charge-path capacitors raises R_SSL by about 6%. Only at ss_cold, 0.45 V and 5 uA does this reach VOUT, and there it moves VOUT to about 0.926 V, still inside the output row.
      - serious
      - The sizing code predicts the fault's shift at that corner before the fault runs, and the margin there comes from mismatch and model error rather than from the fault. We do not weaken the design to catch it, and a missed fault goes on the pending list with both figures.
-     - A test of the sizing code's prediction and the ``half_flying_cap`` fault run (not built yet).
+     - The sizing predicts the shift at the design point before the fault runs (``design/pump.toml``, ``doc/sizing.md``), and ``tests/test_sizing_point.py`` compares it with the slow-switching estimate. The margin comes from ``design/margin.toml``, the model's error against ngspice and the mismatch spread. The ``half_flying_cap`` fault's own run is not built yet.
    * - 4
      - Under ``swapped_amplifier`` at ss_cold, 0.45 V and 5 uA the ring stops and VOUT falls toward 0 V, so a window counted in ring periods has no value and the run is void. The correct pump meets the same gap at no load, where packets can be 0.6 ms apart.
      - serious
@@ -66,12 +66,12 @@ These are items 1 to 11 of the Design review of the pump plan.
      - At ss, -20 C and VIN 0.45 V a bootstrap capacitor changes sign every period and a flying capacitor goes slightly negative after each transfer, where a varactor keeps about a tenth of its capacitance. The boosted swing shrinks, and a rough estimate puts VOUT near 0.76 V at 5 uA.
      - serious
      - The sizing code takes each charge-path capacitor's voltage range from a C(V) table. It places a MOS part under the MIM only where that range stays in one high-capacitance region and no n-well goes below VSS, and elsewhere uses a MIM alone. The area budget shows both cases.
-     - The C(V) tables of nfet_01v8_lvt, pfet_01v8_lvt and cap_var_lvt at tt, ss_cold and ff_hot are committed in ``pickup/tables`` with their generator and loader (``tests/test_capacitance.py``). At ss and -20 C the varactor keeps 0.67 fF/um2 at -1.0 V against 7.65 fF/um2 at +1.0 V. A unit test of the C(V) selection and the droop bench are not built yet.
+     - The C(V) tables of nfet_01v8_lvt, pfet_01v8_lvt and cap_var_lvt at tt, ss_cold and ff_hot are committed in ``pickup/tables`` with their generator and loader (``tests/test_capacitance.py``). At ss and -20 C the varactor keeps 0.67 fF/um2 at -1.0 V against 7.65 fF/um2 at +1.0 V. The sizing's capacitor study takes each capacitor's voltage range over the cycle from the packet model at every corner and input and chooses its kind (``design/pump.toml``, ``doc/sizing.md``), and ``tests/test_sizing_capacitors.py`` tests the rule for one high-capacitance region in both orders. The droop bench is not built yet.
    * - 11
      - With the fix for item 1, at ff, 85 C and VIN 0.45 V the output switch's gate reaches only about 0.81 V while its node recharges, which is below VOUT. A 20 um switch then leaks about 9 uA back from VOUT, and the output, efficiency and no-load rows fail.
      - serious
      - The gate is the complementary phase coupled through a small capacitor and clamped at VOUT by a cross-coupled pair, so it swings from VOUT down to about VOUT - 3·VIN. A pfet_01v8 at L 0.35 um then conducts well when on and leaks only femtoamperes when off.
-     - The sizing code's packet model, which must show the on-state charge and the off-state reverse current of every switch, and the regulation bench at ff_hot, 0.45 V (not built yet).
+     - The sizing's packet model (``tests/test_sizing_model.py``): a 1 um pfet_01v8_lvt at L 0.5 um gated at 0.81 V passes 0.460 uA/um back from VOUT at ff and 85 C against ngspice's 0.463 uA/um, and one recharge half-cycle of a 20 um switch returns 1.53 pC in the model and 1.44 pC in ngspice. A pfet_01v8 gated at VOUT passes under 1 pA/um, and over 1 uA/um when its gate is 1.35 V lower. The design point's reverse currents at every corner are in ``design/pump.toml``. The regulation bench at ff_hot, 0.45 V is not built yet.
 
 Minor findings
 --------------
@@ -167,3 +167,38 @@ These are cases 1 to 4 of the Second review of the plan. They come from reading 
      - serious (second review)
      - The flying and bootstrap arrays may stack cap_mim_m3_2 over cap_mim_m3_1, which roughly doubles their density without a MOS part. The compensation and gate-coupling capacitors go into the area budget. At tt and 27 C, ``ngspice -b benches/mim_stack_density.sp`` gives 2.06 fF/um2 for cap_mim_m3_1 alone, 2.06 fF/um2 for cap_mim_m3_2 alone and 4.12 fF/um2 of footprint for the stack. Both models use the same area parameter in the PDK, so this confirms the model sum but not the via3 keep-out under cap2m or the extra wiring.
      - The sizing code's area budget and the area row on the assembled pump layout (not built yet). The stacked array ``caparray_stack_w5_l5_c16`` measures 1.84 times the MIM-only array of the same units in 4% more drawn area, and 2.74 fF/um2 over its units' pitch against the 4.12 fF/um2 of footprint that the budget counted, because no via3 may sit under the cap2m (README).
+
+Review of the changes
+---------------------
+
+These are items 1 to 4 of the Review of the changes, which one reviewer wrote after reading the plan and the fixes for the second review's cases and running short ngspice checks of its own sizes.
+
+.. list-table:: Review of the changes
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A step from no load to 5 uA at VIN 0.45 V, ss and -20 C. The full-speed pump has no spare current, so once the undershoot path trips, VOUT keeps falling at 0.1 V/us for the detector's delay. A 20 nA comparator then needs about 160 pF of COUT, which breaks the area row, and a bias that tracks the amplifier's breaks the no-load row at ff and 85 C.
+     - serious
+     - The detector draws no static current at no load, or a flat bias with its own line in the no-load budget, and its trip lies outside the amplifier's offset spread. COUT is sized from the detector's delay at ss_cold and carried in the area budget. The load-step bench runs at VIN 0.45 V and 0.5 V. We keep the least-area core without spare current, so that the half_flying_cap fault can still show.
+     - Nothing yet. The sizing's first part sizes COUT for the no-load ripple only (``design/pump.toml``). The detector, the load-step estimate of the sizing's second part and the load-step bench are not built.
+   * - R2
+     - Every regulation run simulating the ss_cold no-load bursts, at least 3 ms, with a 48-device proxy taking 19 ms of one core per ring period, costs 16 to 55 core-minutes for the 29 runs at 5 uA before parasitics.
+     - serious
+     - Each load condition gets its own window. A 5 uA run starts from a stored operating point with a short window, and only the no-load runs keep the long one. One run of each bench is timed on a schematic proxy in the sizing issue and on the extracted pump with its first layout.
+     - Partly. The rectifier proxy of ``pickup/sizing/spice.py`` (four cells, 48 transistors, ideal phases) is timed in ``design/margin.toml``. Benches of the whole pump, and their timing, are not built.
+   * - R3
+     - At tt, 27 C, VIN 0.5 V, 1 MHz and 5 uA, input switches gated from the complementary phase and clamped at VIN recharge their flying nodes to 0.1 to 0.2 V under VIN, and VOUT falls from 1.28 V with cross-coupled switches to 1.03 V.
+     - serious
+     - The sizing models every gating and takes the one with the least output impedance whose lowest flying node stays at or above -0.3 V from a 0 V start.
+     - The gating study in ``design/pump.toml`` (``python -m pickup.sizing.point``) and its test against ngspice (``tests/test_sizing_model.py``). ``junction_v`` on the schematic core and in the start-up bench is not built.
+   * - R4
+     - A ring of four differential bootstrapped stages with the last crossed, ramped from 0 V at tt, 27 C and VIN 0.5 V, settles with each stage's two outputs equal and never oscillates, because the common-mode loop of an even crossed ring has an even number of inversions.
+     - serious
+     - The stage's common-mode loop gain must be below one and its boosted rails need a start path from a symmetric state, or a start-up circuit must force the differential mode. The ring bench checks anti-phase, boosted outputs from a 0 V start in every corner.
+     - Nothing yet. The ring, its model and its bench come with the sizing's second part and the ring's issue.

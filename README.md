@@ -2,7 +2,7 @@
 
 Pickup is a regulated switched-capacitor charge pump on SKY130 and the Python library of layout primitives it is drawn with. The pump takes 0.45 V to 0.6 V from a harvester and gives a regulated 1.0 V at up to 5 uA, with area pushed hardest. The library draws current mirrors, differential pairs, switch cells, common-centroid capacitor arrays with dummies and guard rings, and the pump will be built only from those.
 
-So far the library has its device generation, drawing helpers, the mirror, the differential pair, the switches, the guard ring and the capacitor array, with committed C(V) tables of the array's MOS parts. Everything else stands in `signoff/pending`.
+So far the library has its device generation, drawing helpers, the mirror, the differential pair, the switches, the guard ring and the capacitor array, with committed C(V) tables of the array's MOS parts. The first part of the pump's sizing chooses the rectifier's sizes before anything is drawn (`doc/sizing.md`). Everything else stands in `signoff/pending`.
 
 ## Set-up
 
@@ -132,9 +132,10 @@ These figures come from `signoff run signoff/pump.toml` on the extracted cells. 
 
 | Folder | Holds |
 |---|---|
-| `pickup/` | `tech.py`, `draw.py`, `magic.py`, `netlist.py`, `checks.py`, `cells.py`, `capacitance.py`, `primitives/` and `tables/` (the C(V) tables and their generator) |
+| `pickup/` | `tech.py`, `draw.py`, `magic.py`, `netlist.py`, `checks.py`, `cells.py`, `capacitance.py`, `primitives/`, `tables/` (the C(V) and drain-current tables and their generators) and `sizing/` (the rectifier's sizing model and its ngspice decks) |
+| `design/` | the sizing's generated inputs and design point: `arrays.toml`, `margin.toml` and `pump.toml` |
 | `xschem/` | one schematic per cell |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `benches/` | ngspice decks; `mim_stack_density.sp` measures the MIM alone and stacked, `diffpair_tail.sp` the input pairs' source voltage, the five `*_ac.sp` decks the capacitor arrays, and `capacitor_density.py` their densities |
 | `tests/` | pytest, with our own inputs in `tests/cases/` and the faults' patches in `tests/faults/` |
-| `doc/` | `design_review.rst`, the project's table of the design review |
+| `doc/` | `design_review.rst`, the project's table of the design review, and `sizing.md`, the rectifier's sizing |
