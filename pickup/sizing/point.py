@@ -127,7 +127,8 @@ def capacitor_study(group, sizes, stages, units, limits):
     high = max(limits.inputs)
     # the bootstrap capacitor spans the boosted output and the core inverter's: +VIN high, -VIN low
     ranges["bootstrap"] = [-high, high]
-    ranges["output_capacitor"] = [0.0, limits.highest_output]
+    # the output capacitor's C(V) matters in regulation; from 0 V it passes through depletion once
+    ranges["output_capacitor"] = [limits.lowest_output, limits.highest_output]
     study = {}
     for role, values in ranges.items():
         low, high_value = min(values), max(values)
