@@ -156,7 +156,7 @@ These are cases 1 to 4 of the Second review of the plan. They come from reading 
      - During start-up at VIN 0.5 V with VOUT near 0.1 V, an input NMOS gated by the other flying node conducts only once its own node is near -0.4 V. That node carries n+ diffusion in the substrate, which breaks the below-ground rule and the ``junction_v`` goal, and no sizing cures it because the gate follows VOUT.
      - serious (second review)
      - The input switches' gates are driven from capacitively coupled phases clamped at VIN, with the coupling ratio limited for device stress. ``junction_v`` is checked on the schematic core from VOUT = 0 V before the rectifier is laid out.
-     - A schematic-level start-up run of the core that prints ``junction_v``, and later the start-up bench (neither built yet).
+     - The sizing's gating study (``design/pump.toml``, ``doc/sizing.md``). At the design point's sizes the lowest flying node from a 0 V start is -0.283 V with the coupled gating and -0.297 V cross-coupled, both inside the -0.3 V goal, and the design point takes the coupled gating for its lower output impedance. The model's first dip from rest agrees with ngspice's within 0.03 V for both gatings (``tests/test_sizing_model.py``). ``junction_v`` on the schematic core and the start-up bench are not built yet.
    * - Case 3
      - In regulation at no load at ss, -20 C, a step to 5 uA drains the 50 pF output by 0.1 V per microsecond, while a 10 nA amplifier needs about 20 us to move VDL. VOUT leaves the output range within a microsecond and the amplifier loses its supply, so the pump has to start over, and no row limits the undershoot.
      - serious (second review)
@@ -166,7 +166,7 @@ These are cases 1 to 4 of the Second review of the plan. They come from reading 
      - Under the plan's C(V) rule neither the flying nor the bootstrap capacitors may carry a MOS part, so the MIM-alone area column applies. It already exceeds the 50,000 um2 limit before the compensation capacitor and the eight gate-coupling capacitors are counted, and the stretch row loses the smaller column it relies on.
      - serious (second review)
      - The flying and bootstrap arrays may stack cap_mim_m3_2 over cap_mim_m3_1, which roughly doubles their density without a MOS part. The compensation and gate-coupling capacitors go into the area budget. At tt and 27 C, ``ngspice -b benches/mim_stack_density.sp`` gives 2.06 fF/um2 for cap_mim_m3_1 alone, 2.06 fF/um2 for cap_mim_m3_2 alone and 4.12 fF/um2 of footprint for the stack. Both models use the same area parameter in the PDK, so this confirms the model sum but not the via3 keep-out under cap2m or the extra wiring.
-     - The sizing code's area budget and the area row on the assembled pump layout (not built yet). The stacked array ``caparray_stack_w5_l5_c16`` measures 1.84 times the MIM-only array of the same units in 4% more drawn area, and 2.74 fF/um2 over its units' pitch against the 4.12 fF/um2 of footprint that the budget counted, because no via3 may sit under the cap2m (README).
+     - The sizing's area estimate counts every capacitor, the gate-coupling and compensation capacitors too, at the measured arrays' areas. For the least-area design point that meets the output, ripple and stress limits it gives 59,100 um2 with the plan's placeholders and 40% wiring allowance, over the 50,000 um2 row, and the flying and bootstrap capacitors take the stacked MIMs (``design/pump.toml``). That miss is listed in ``signoff/pending``. The area row on the assembled pump layout is not built yet. The stacked array ``caparray_stack_w5_l5_c16`` measures 1.84 times the MIM-only array of the same units in 4% more drawn area, and 2.74 fF/um2 over its units' pitch against the 4.12 fF/um2 of footprint that the budget counted, because no via3 may sit under the cap2m (README).
 
 Review of the changes
 ---------------------
@@ -186,17 +186,17 @@ These are items 1 to 4 of the Review of the changes, which one reviewer wrote af
      - A step from no load to 5 uA at VIN 0.45 V, ss and -20 C. The full-speed pump has no spare current, so once the undershoot path trips, VOUT keeps falling at 0.1 V/us for the detector's delay. A 20 nA comparator then needs about 160 pF of COUT, which breaks the area row, and a bias that tracks the amplifier's breaks the no-load row at ff and 85 C.
      - serious
      - The detector draws no static current at no load, or a flat bias with its own line in the no-load budget, and its trip lies outside the amplifier's offset spread. COUT is sized from the detector's delay at ss_cold and carried in the area budget. The load-step bench runs at VIN 0.45 V and 0.5 V. We keep the least-area core without spare current, so that the half_flying_cap fault can still show.
-     - Nothing yet. The sizing's first part sizes COUT for the no-load ripple only (``design/pump.toml``). The detector, the load-step estimate of the sizing's second part and the load-step bench are not built.
+     - Nothing yet. The sizing's first part sizes COUT for the no-load ripple only, 64 pF at ss/-20 C (``design/pump.toml``). The detector, the load-step estimate of the sizing's second part and the load-step bench are not built.
    * - R2
      - Every regulation run simulating the ss_cold no-load bursts, at least 3 ms, with a 48-device proxy taking 19 ms of one core per ring period, costs 16 to 55 core-minutes for the 29 runs at 5 uA before parasitics.
      - serious
      - Each load condition gets its own window. A 5 uA run starts from a stored operating point with a short window, and only the no-load runs keep the long one. One run of each bench is timed on a schematic proxy in the sizing issue and on the extracted pump with its first layout.
-     - Partly. The rectifier proxy of ``pickup/sizing/spice.py`` (four cells, 48 transistors, ideal phases) is timed in ``design/margin.toml``. Benches of the whole pump, and their timing, are not built.
+     - Partly. On the plan's sizes the rectifier proxy of ``pickup/sizing/spice.py`` (four cells, 48 transistors, ideal phases, no ring) takes 14.5 s of one core for 40 periods at 2 MHz, about 10 s of it loading the kit's library (``design/margin.toml``). Benches of the whole pump, and their timing, are not built.
    * - R3
      - At tt, 27 C, VIN 0.5 V, 1 MHz and 5 uA, input switches gated from the complementary phase and clamped at VIN recharge their flying nodes to 0.1 to 0.2 V under VIN, and VOUT falls from 1.28 V with cross-coupled switches to 1.03 V.
      - serious
      - The sizing models every gating and takes the one with the least output impedance whose lowest flying node stays at or above -0.3 V from a 0 V start.
-     - The gating study in ``design/pump.toml`` (``python -m pickup.sizing.point``) and its test against ngspice (``tests/test_sizing_model.py``). ``junction_v`` on the schematic core and in the start-up bench is not built.
+     - The gating study in ``design/pump.toml`` (``python -m pickup.sizing.point``) and its test against ngspice (``tests/test_sizing_model.py``). On the plan's sizes the model gives 1.231 V cross-coupled against 1.077 V coupled at 5 uA, ss/-20 C and VIN 0.45 V, the same sense as the reviewer's run. At the design point the coupled gating has the lower output impedance, 102 kOhm against 116 kOhm, and both keep their nodes inside the goal. ``junction_v`` on the schematic core and in the start-up bench is not built.
    * - R4
      - A ring of four differential bootstrapped stages with the last crossed, ramped from 0 V at tt, 27 C and VIN 0.5 V, settles with each stage's two outputs equal and never oscillates, because the common-mode loop of an even crossed ring has an even number of inversions.
      - serious

@@ -1,11 +1,9 @@
 """Transistor-level runs of the rectifier that the sizing model is checked against."""
 
-import os
-import subprocess
 import tempfile
 from pathlib import Path
 
-from ..tables.generate import Deck, SimulationError, known, library, number
+from ..tables.generate import Deck, SimulationError, known, library, ngspice, number
 from . import devices
 
 DECKS = Path(__file__).parent / "decks"
@@ -86,19 +84,7 @@ def run(name, netlist, corner):
     with tempfile.TemporaryDirectory(prefix=f"{name}_") as folder:
         path = Path(folder) / f"{name}.sp"
         path.write_text(netlist)
-        # -n keeps a user's .spiceinit out of the run, and one thread runs it
-        command = ["ngspice", "-b", "-n", path.name]
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        try:
-            result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                    capture_output=True, text=True)
-        except FileNotFoundError:
-            raise SimulationError("ngspice is not on the PATH") from None
-    # ngspice reports an error in its control section on stderr and still exits 0
-    if result.returncode != 0 or result.stderr.strip():
-        problem = (result.stderr.strip() or result.stdout.strip()).splitlines()[-5:]
-        raise SimulationError(f"ngspice exited {result.returncode} on {name} at {corner}: " + " / ".join(problem))
-    return result.stdout
+        return ngspice(path, f"on {name} at {corner}")
 
 
 def figures(output, names, corner, where):

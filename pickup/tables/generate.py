@@ -60,6 +60,25 @@ def number(text, where):
     return float(text)
 
 
+def ngspice(path, what):
+    """ngspice's printout of the deck at path, run in its folder, with the log kept beside it."""
+    path = Path(path)
+    # -n keeps a user's .spiceinit out of the run, and one thread runs it, should ngspice be built with OpenMP
+    command = ["ngspice", "-b", "-n", path.name]
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(command, cwd=path.parent, env=environment, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH") from None
+    path.with_suffix(".log").write_text(result.stdout + result.stderr)
+    # ngspice reports an error in its control section on stderr and still exits 0
+    if result.returncode != 0 or result.stderr.strip():
+        problem = (result.stderr.strip() or result.stdout.strip()).splitlines()[-5:]
+        raise SimulationError(f"ngspice exited {result.returncode} {what}: " + " / ".join(problem))
+    return result.stdout
+
+
 def parse(output, corner, where):
     """Farads at 1 MHz of each part at each of VOLTS, from the deck's 'cv' lines."""
     temperature = float(corner.partition("_")[2])
@@ -98,21 +117,7 @@ def simulate(corner, folder):
     folder = Path(folder)
     path = folder / f"cv_{corner}.sp"
     path.write_text(deck(corner))
-    # -n keeps a user's .spiceinit out of the run
-    command = ["ngspice", "-b", "-n", path.name]
-    # one thread, should this ngspice be built with OpenMP
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on the PATH") from None
-    (folder / f"cv_{corner}.log").write_text(result.stdout + result.stderr)
-    # ngspice reports an error in its control section on stderr and still exits 0
-    if result.returncode != 0 or result.stderr.strip():
-        problem = (result.stderr.strip() or result.stdout.strip()).splitlines()[-5:]
-        raise SimulationError(f"ngspice exited {result.returncode} at {corner}: " + " / ".join(problem))
-    farads = parse(result.stdout, corner, f"ngspice at {corner}")
+    farads = parse(ngspice(path, f"at {corner}"), corner, f"ngspice at {corner}")
     return {part: [value * 1e15 / (WIDTH * LENGTH) for value in values] for part, values in farads.items()}
 
 

@@ -1,14 +1,12 @@
 """Writes the drain-current tables beside this file from iv.sp, one ngspice run a device and corner."""
 
 import argparse
-import os
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 from ..sizing import devices
-from .generate import Deck, SimulationError, known, library, number
+from .generate import Deck, SimulationError, known, library, ngspice, number
 
 FOLDER = Path(__file__).parent
 DECK = FOLDER / "iv.sp"
@@ -76,20 +74,8 @@ def simulate(model, length, width, corner, folder):
     name = f"iv_{model}_l{length:g}_w{width:g}_{corner}"
     path = folder / f"{name}.sp"
     path.write_text(deck(model, length, width, corner))
-    # -n keeps a user's .spiceinit out of the run, and one thread runs it
-    command = ["ngspice", "-b", "-n", path.name]
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on the PATH") from None
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    # ngspice reports an error in its control section on stderr and still exits 0
-    if result.returncode != 0 or result.stderr.strip():
-        problem = (result.stderr.strip() or result.stdout.strip()).splitlines()[-5:]
-        raise SimulationError(f"ngspice exited {result.returncode} for {model} at {corner}: " + " / ".join(problem))
-    return parse(result.stdout, corner, width, devices.BODIES[model[:4]], f"ngspice for {model} at {corner}")
+    output = ngspice(path, f"for {model} at {corner}")
+    return parse(output, corner, width, devices.BODIES[model[:4]], f"ngspice for {model} at {corner}")
 
 
 def text(model, length, width, sweeps, command):

@@ -116,6 +116,20 @@ The sizing code reads each candidate MOS part's capacitance against the voltage 
 
 The densities are in fF/um2. The transistors' corners do not change their oxide, so their density in strong inversion moves by under 0.5% across corners, and only the varactor moves with corner. At ss and -20 C the pfet gives 5.60 fF/um2 at -0.85 V, on the steep knee of its curve, where the plan quotes 5.9.
 
+## Sizing
+
+The first part of the pump's sizing picks the rectifier's sizes for the least area that meets the specification in our model, before anything is drawn. `doc/sizing.md` gives the model, the design point and every study behind it. The design point is a ×4 core of two cells, with stacked MIMs for the flying and bootstrap capacitors, input switches gated from the complementary phase and clamped at VIN, output switches gated the same way and clamped at VOUT, and a 64 pF output capacitor. At the worst point, ss/-20 C, VIN 0.45 V and 5 uA, the model gives 1.068 V against 1.025 V asked (the 0.92 V row plus a 0.105 V margin). It estimates 59,100 um2, over the area row.
+
+The sizing reads drain-current tables of the four transistors from `pickup/tables/iv_*.txt`, which `build/venv/bin/python -m pickup.tables.generate_iv` writes from `pickup/tables/iv.sp`, the C(V) tables above, and the measured arrays in `design/arrays.toml`. Three generators write its results, each a few minutes to ten minutes long, and none runs in `make`:
+
+| Command | Writes |
+|---|---|
+| `build/venv/bin/python -m pickup.sizing.arrays` | `design/arrays.toml`, from the last `signoff run signoff/pump.toml` |
+| `build/venv/bin/python -m pickup.sizing.margin` | `design/margin.toml`, the model against ngspice and the mismatch spread |
+| `build/venv/bin/python -m pickup.sizing.point` | `design/pump.toml`, the design point |
+
+`make test` checks the committed design point and compares the model with ngspice at one point of each kind.
+
 ## Input pair
 
 The amplifier's PMOS input pair must keep its source below 0.9 V at ss and -20 C, or the amplifier loses its headroom at the lowest regulated VOUT (design review, M8). The bench `benches/diffpair_tail.sp` holds both PMOS pairs' gates at VREF = 0.5 V, their drains at 0.2 V and their wells at 0.92 V, and runs 10 nA, the amplifier's least bias, through each tail. The project's own row `pair_source` in `signoff/library.toml` holds the amplifier pair's `tail_v` at or below 0.9 V in every corner. It is not a row of the locked specification.

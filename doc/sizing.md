@@ -1,0 +1,207 @@
+# Sizing of the rectifier
+
+This is the first part of the pump's sizing. It chooses the rectifier's gating, reference, stage count, capacitors, switches and output capacitor for the least area that meets the specification in our model, before any of it is drawn. The second part (the ring, its delay lines, the loop, the load step and the budgets) is not built yet.
+
+## The design point
+
+`design/pump.toml` holds the design point and every figure this document quotes. We regenerate it with `build/venv/bin/python -m pickup.sizing.point`, which takes about ten minutes on 7 workers.
+
+The rectifier is referenced to VIN, so it is the ×4 core, with two stages (N = 2). Each stage's pair of complementary boosted phases drives one cell of two flying capacitors, so the ring's four phases are 90 degrees apart. The design point is sized to a ring that reaches 2 MHz at ss/-20 C and VIN 0.45 V with 10 ns edges. That is the frequency need that the ring of part 2 must meet.
+
+| Part | Choice | Size | ss/-20 C | tt/27 C | ff/85 C |
+|---|---|---|---|---|---|
+| flying capacitor, 4 | cap_mim_m3_2 stacked over cap_mim_m3_1 | 20 units of 5 um | 1.79 pF | 2.07 pF | 2.38 pF |
+| bootstrap capacitor, 4 | stacked MIMs | 40 units | 3.58 pF | 4.15 pF | 4.76 pF |
+| output switch's gate coupling, 4 | MIM alone | 4 units | 0.196 pF | 0.226 pF | 0.259 pF |
+| input switch's gate coupling, 4 | MIM alone | 2 units | 0.098 pF | 0.113 pF | 0.130 pF |
+| output capacitor, 1 | MIM over nfet_01v8_lvt | 63 units of 10 um | 63.7 pF | 65.2 pF | 66.8 pF |
+| input switch, 4 | nfet_01v8_lvt, L 0.35 um | W 16 um | | | |
+| output switch, 4 | pfet_01v8, L 0.35 um | W 10 um | | | |
+
+The input switches' gates are the complementary phase coupled through their capacitor and clamped at VIN, and the output switches' gates the same clamped at VOUT. The coupling ratios come out at 0.61 (input) and 0.84 (output) at ss/-20 C, and 0.67 and 0.86 at ff/85 C. The input ratio is held down by the stress goal. Its gate reaches VIN plus the ratio times 3·VIN, against VSS under the switch, and at VIN 0.6 V a ratio above 0.77 would put it over 1.98 V.
+
+### Results at the design point
+
+All figures are the packet model's, with the bootstrap capacitors in the charge path, from the run that wrote `design/pump.toml`.
+
+| Corner | VOUT at 5 uA, VIN 0.45 V | VOUT at 5 uA, VIN 0.6 V | R_out at 0.45 V | Ripple of one no-load packet, 0.45 V / 0.6 V |
+|---|---|---|---|---|
+| ss/-20 C | 1.068 V | 1.422 V | 102 kOhm | 11.1 / 19.9 mV |
+| tt/27 C | 1.112 V | 1.358 V | 82 kOhm | 12.2 / 19.5 mV |
+| ff/85 C | 1.105 V | 1.281 V | 68 kOhm | 12.2 / 18.2 mV |
+
+The output row asks for at least 0.92 V, and the design point must reach that plus the margin of 0.105 V, 1.025 V. The worst point, ss/-20 C at VIN 0.45 V and 5 uA, gives 1.068 V, 0.148 V over the row. With no load the same point opens to 1.578 V. VOUT above 1.08 V is the loop's business, since the ring runs at full speed only where the load needs it. The output capacitor is sized so that one packet at no load and VOUT 1.0 V moves VOUT by at most the 20 mV ripple limit at every corner and input. The load step of part 2 may ask for more.
+
+| Check | Worst figure | Limit |
+|---|---|---|
+| largest voltage across two terminals of a switch, VIN 0.6 V, VOUT 0.92 V and 1.08 V | 1.925 V (ff/85 C, 0.92 V) | 1.98 V |
+| the same in a start from 0 V | 1.976 V (ff/85 C, 0.6 V) | 1.98 V |
+| lowest flying node in a start from 0 V (ss and ff at -20 C and 85 C, VIN 0.45 V and 0.6 V) | -0.283 V (ss/-20 C, 0.6 V) | -0.3 V |
+
+The linear model of Seeman and Sanders gives R_SSL = 105 kOhm and R_FSL = 2.2 kOhm at the worst point, and an open-circuit voltage of 1.677 V. It predicts 1.153 V at 5 uA, 85 mV more than the packet model. The difference is charge that the input switch returns to VIN during the rising edge and that the output switch takes back from VOUT during the falling one. The linear model has no term for either.
+
+### Area
+
+| Part | Area, um2 |
+|---|---|
+| flying capacitors, 2 arrays of a pair | 5,895 |
+| bootstrap capacitors, 2 arrays of a pair | 9,840 |
+| output gate coupling, 2 arrays of a pair | 2,067 |
+| input gate coupling, 4 arrays of one | 2,166 |
+| output capacitor | 12,859 |
+| compensation capacitor, the plan's 5 pF in stacked MIMs | 3,735 |
+| switches | 251 |
+| gate clamps and well selectors, 16 devices | 203 |
+| ring devices and amplifier block, the plan's placeholders | 5,200 |
+| wiring and spacing, the plan's 40% of the above | 16,886 |
+| total | 59,102 |
+
+The least-area point that meets the output, ripple and stress limits is estimated at 59,100 um2, over the area row's 50,000 um2. That estimate follows the plan's method, whose 40% allowance for wiring and spacing comes on top of arrays that already carry their dummy rings and trunks, so the layout may do better. It stands in `signoff/pending` as `miss:sizing:area`. The levers we see are a smaller unit for the gate-coupling capacitors, which are a few units each inside a full ring of 5 um dummies, and a higher frequency from the ring, since the capacitors scale with 1/f. The output capacitor is a fifth of the total because N = 2 makes large packets. Four stages halve the packet, but their extra arrays cost more than they save in the search.
+
+### Margin and the model against a transient
+
+The margin is fixed before the fault is looked at, in `design/margin.toml` (`build/venv/bin/python -m pickup.sizing.margin`). It compares the packet model with an ngspice transient of the whole rectifier on ideal phase sources at ss/-20 C, VIN 0.45 V and 2 MHz, at no load and 5 uA (item 7 of the issue), and runs 8 fixed-seed mismatch samples of the 5 uA run in the kit's ss_mm section.
+
+| Sizes | Model, no load / 5 uA | ngspice, no load / 5 uA | Droop, model over ngspice | Model minus ngspice at 5 uA |
+|---|---|---|---|---|
+| the plan's (N = 4, 1.25 pF, W 8 and 20 um) | 1.503 / 1.262 V | 1.531 / 1.289 V | 0.99 | -27 mV |
+| an earlier design point (N = 2, 18 units, input coupling 2, W 16 and 10 um) | 1.708 / 1.332 V | 1.615 / 1.232 V | 0.98 | +100 mV |
+| this design point | 1.714 / 1.375 V | 1.627 / 1.283 V | 0.98 | +92 mV |
+
+The model's droop agrees with ngspice's within 2% at all three, so R_out is right. Its open-circuit level is not. It is 27 mV low on the plan's sizes and 92 to 100 mV high on the design points, whose input switches have weak coupled gates. The model holds each clamped gate exactly at its clamp, where ngspice's gate sits a little off it, and with a ratio of 0.6 that matters. The mismatch samples spread by 1.0 mV (one standard deviation). The margin is the largest error plus three standard deviations, rounded up to 5 mV, which gives 0.105 V. We found the error by iterating. A margin of 35 mV from the plan's sizes led the search to a point 100 mV optimistic, and so the margin file keeps every earlier point's comparison. The design point that the 0.105 V margin gives is 92 mV optimistic, inside it. ngspice's VOUT at the worst point with ideal phases, 1.283 V, is higher than the design point's 1.068 V because ideal phases carry no bootstrap capacitor.
+
+### The half_flying_cap fault
+
+With one of the four flying capacitors halved, the model gives 1.011 V at the worst point, a shift of -58 mV. The slow-switching estimate, 5 uA times (1/(2N))^2/(C f), is -87 mV (`tests/test_sizing_point.py` holds the two within a factor of 2). The shift is smaller than the margin, so the output row should not catch the fault. If the model's 92 mV optimism holds there too, the faulty pump would sit near 0.919 V, right at the limit, so the outcome is not certain. The fault stays under `unbuilt:fault:half_flying_cap` with the prediction.
+
+## How the numbers are made
+
+| File | Made by | What it holds |
+|---|---|---|
+| `pickup/tables/iv_*.txt` | `build/venv/bin/python -m pickup.tables.generate_iv` (deck `pickup/tables/iv.sp`) | drain current per um of the four transistors against gate, drain and body voltage at tt/27 C, ss/-20 C and ff/85 C, and their gate and drain capacitance |
+| `pickup/tables/cv_*.txt` | `build/venv/bin/python -m pickup.tables.generate` | C(V) of the MOS capacitor parts (capacitor-array issue) |
+| `design/arrays.toml` | `build/venv/bin/python -m pickup.sizing.arrays`, after `signoff run signoff/pump.toml` | each measured capacitor array's unit capacitance at each corner, plate parasitics, pitch and drawn area, and the switch cells' area per um |
+| `design/margin.toml` | `build/venv/bin/python -m pickup.sizing.margin` | the model against ngspice on the plan's sizes, the mismatch spread, and the margin |
+| `design/pump.toml` | `build/venv/bin/python -m pickup.sizing.point` | the design point and every figure below |
+
+Each generated file says so in its first line, with the commit it was made at.
+
+## The model
+
+### Device tables
+
+The tables give the drain current of nfet_01v8_lvt, nfet_01v8, pfet_01v8_lvt (L 0.35 um and 0.5 um) and pfet_01v8 at L 0.35 um, for 2 um fingers, from -0.6 V to 2.0 V of gate drive, 0 to 2.0 V across and, for the nfets, 0, 0.3 and 0.6 V of body bias. Two more tables hold single 1 um devices, on which the design review quoted its per-um figures. A 1 um pfet_01v8_lvt carries 0.46 uA/um where a 2 um finger carries 0.31 uA/um at the same bias, so the finger width matters and the model uses the width the switch cells draw. The current is the drain terminal's, so it holds the drain junction's leakage. The deck sets gmin to 1e-16 S, because ngspice's default of 1 pS across each junction is larger than a pfet_01v8's off current. Between grid points the model interpolates the logarithm of the current in gate and body voltage and the current itself in drain voltage. Outside the grid it holds the edge.
+
+### Output impedance
+
+`pickup/sizing/impedance.py` follows Seeman and Sanders. Every capacitor in the charge path carries one packet of each period's output charge, so each of the 2N flying and 2N bootstrap capacitors has a charge multiplier of 1/(2N), and
+
+| Limit | Expression |
+|---|---|
+| slow switching | R_SSL = sum(a_i^2 / (C_i f)) = (1/C_f + 1/C_b) / (2 N f) for equal units |
+| fast switching | R_FSL = sum(a_r^2 R_r / D_r), D_r the fraction of the period switch r conducts |
+| output impedance | R_out = sqrt(R_SSL^2 + R_FSL^2) |
+| open circuit | V_oc = V_rail + 3 VIN k, with V_rail = VIN (the ×4 core) or 0 (the ×3 core) |
+
+k is the division of the driver's swing by the bootstrap capacitor against the phase node's load, and of the phase node's swing by the flying capacitor against its node's parasitic. With 50% duty a switch's term is 2 a^2 R, so a plain doubler has R_FSL = 8R and R_SSL = 1/(C f), the hand calculation in `tests/test_impedance.py`.
+
+### Packet model
+
+The linear model hides a switch that stops before its node reaches its target (design review, item 1), and a switch that conducts backwards while it should be off (item 11). `pickup/sizing/cell.py` therefore integrates one cell through whole periods in time, with both flying nodes, every switch read from the device tables at the voltages its terminals really have, and the flying capacitor's C(V). The driver is a square wave from -VIN to 2·VIN with linear edges, behind its bootstrap capacitor. The bootstrap capacitor is recharged while its output rests, so each packet's sag ends at the next edge. Each gate follows its coupling phase times its coupling ratio, clamped at VIN (input switch) or VOUT (output switch), or for the cross gating the other flying node. Each output switch's well sits at the higher of its node and VOUT, as a well selector of two small pfets gives it. The step is implicit in the flying node, with the switches' slope taken over 1 mV. A run tallies the charge delivered to VOUT in the last period, the charge returned through a switch still on through its node's opposite edge, the reverse current of each switch while it should be off, each capacitor's voltage range, the lowest flying node and the largest voltage across any two terminals of a switch.
+
+The output at a load is found by holding VOUT at seven points from 0.8 V to 1.6 V, taking each cell's charge a period, and interpolating where N·f·q falls to the load. The local slope there is the output impedance that the tables below give.
+
+### Start from 0 V
+
+For the gating choice and the junction goal, a cell starts with every node at 0 V and VOUT on its share of COUT with the 5 uA load that fades below 0.1 V. The phases rest at 0 V and reach full swing at their first edge, which is harsher than a ring whose swing grows from zero, except that such a ring's first periods are slower.
+
+### Capacitors and area
+
+`design/arrays.toml` gives each unit kind's measured capacitance at each corner (MIM alone, the stacked MIMs, MIM over pfet_01v8_lvt, MIM over nfet_01v8_lvt). For a MOS unit the model keeps the measured unit's MIM and wiring part and adds the gate area times the C(V) table at the voltage the unit really has. An array's area is its units' pitch plus one ring of dummy units and a border, which we fit to each measured array. It reproduces their drawn areas exactly and lets the search size arrays of any count. A switch costs the measured switch cells' area per um of width, and each small device (gate clamps and well selectors) half of the transmission gate's cell.
+
+## Studies behind the choice
+
+### Gating of the input switches
+
+The search sweeps both gatings that deliver at the worst point, cross-coupled and coupled from the complementary phase, and keeps whichever gives the least area with every check met. The table gives each gating at the design point's sizes, with the lowest flying node from a 0 V start (the second review's case 2). A gating from the next stage's phase, the neighbouring choice, keeps each input switch on for a quarter period after its node's phase rises and returns the packet to VIN, so VOUT collapses. A single neighbouring phase is late at one edge or early at the other, so no such gating is free of overlap.
+
+| Gating | VOUT at the worst point | R_out | Lowest node, ss/-20 C, 0.45 V | ss/-20 C, 0.6 V | ff/85 C, 0.45 V | ff/85 C, 0.6 V |
+|---|---|---|---|---|---|---|
+| cross-coupled | 1.073 V | 116 kOhm | -0.286 V | -0.297 V | -0.222 V | -0.225 V |
+| coupled, clamped at VIN | 1.068 V | 102 kOhm | -0.278 V | -0.283 V | -0.222 V | -0.228 V |
+| next stage's phase | collapses | | -0.287 V | -0.162 V | -0.219 V | -0.101 V |
+
+Both working gatings keep their lowest node above -0.3 V at these sizes, and the coupled gating has the lower output impedance, so the rule of the plan picks it too. On the plan's sizes the cross-coupled gating gives the higher output (1.231 V against 1.077 V at 5 uA) and dips to -0.295 V, close to the goal. The dip is set by how fast the input switch catches its node when the phase falls from rest, so it grows with the flying capacitor against the switch.
+
+### Devices
+
+At the design point's sizes, with each input and output device in turn, VOUT at 5 uA and VIN 0.45 V is:
+
+| Input switch | Output switch | ss/-20 C | ff/85 C |
+|---|---|---|---|
+| nfet_01v8_lvt | pfet_01v8 | 1.068 V | 1.105 V |
+| nfet_01v8_lvt | pfet_01v8_lvt, L 0.5 um | 1.063 V | collapses |
+| nfet_01v8 | pfet_01v8 | 1.043 V | 1.195 V |
+| nfet_01v8 | pfet_01v8_lvt, L 0.5 um | 1.036 V | collapses |
+
+A pfet_01v8_lvt output switch cannot stay off at ff/85 C with its gate at VOUT, which is design review item 11 at the design point. At VOUT 1.0 V the design point's switches pass back, over the whole rectifier:
+
+| Corner | Output switches, 0.45 / 0.6 V | Input switches, 0.45 / 0.6 V |
+|---|---|---|
+| ss/-20 C | 1.5 fA / 44 fA | 0.9 pA / 9 pA |
+| tt/27 C | 0.3 pA / 23 pA | 0.16 nA / 1.4 nA |
+| ff/85 C | 0.16 nA / 4.0 nA | 7 nA / 46 nA |
+
+### Edges
+
+A switch still on through its node's opposite edge returns charge: the input switch into VIN while the phase rises, the output switch out of VOUT while it falls. The table gives the charge returned against the charge delivered in one period of one cell, at VOUT 1.0 V.
+
+| Edge | ss/-20 C, 0.45 V | ss/-20 C, 0.6 V | ff/85 C, 0.45 V | ff/85 C, 0.6 V |
+|---|---|---|---|---|
+| 2 ns | 0.00 of 1.26 pC | 0.10 of 2.57 pC | 0.08 of 1.72 pC | 0.37 of 3.18 pC |
+| 5 ns | 0.02 of 1.35 pC | 0.31 of 2.62 pC | 0.22 of 1.73 pC | 0.97 of 2.92 pC |
+| 10 ns | 0.04 of 1.42 pC | 0.59 of 2.54 pC | 0.46 of 1.63 pC | 1.73 of 2.43 pC |
+| 20 ns | 0.10 of 1.46 pC | 0.97 of 2.36 pC | 0.82 of 1.41 pC | 2.74 of 1.68 pC |
+| 50 ns | 0.24 of 1.46 pC | 1.61 of 1.91 pC | 1.49 of 0.94 pC | 4.32 of 0.37 pC |
+| 94 ns | 0.35 of 1.42 pC | 2.14 of 1.47 pC | 2.08 of 0.45 pC | 5.27 of -0.46 pC |
+
+At the worst point the loss is small. At ff/85 C and VIN 0.6 V, where the gates are strongest, it is most of a packet even with 10 ns edges. There the pump has speed to spare and the loop slows the ring, so the loss shows as input current rather than as output. The efficiency and no-load budgets of part 2 must carry it, and the ring's edges must be as fast as its drivers allow.
+
+### Capacitor choice
+
+Each capacitor's voltage range over the cycle comes from the packet model at every corner, both inputs and VOUT at 0.92 V and 1.08 V. A MOS part under the MIM is allowed only where its capacitance over the range stays above half of its greatest at every corner and its n-well or diffusion stays at or above VSS. Among the allowed kinds the search takes the least area.
+
+| Capacitor | Range | MOS part considered | Verdict |
+|---|---|---|---|
+| flying | X minus phase, 0.03 to 0.99 V | pfet_01v8_lvt, gate on the phase | no: its range crosses the C(V) knee, and X dips to -0.28 V from 0 V with its n-well on it |
+| bootstrap | -0.6 to +0.6 V, changing sign | none | stacked MIMs |
+| output gate coupling | gate minus phase, -0.30 to +0.41 V | none, the gate goes below VSS | MIM alone, 4 units |
+| input gate coupling | gate minus phase, 0.36 to 1.22 V | pfet_01v8_lvt, gate on the phase, well on the gate | no: its range crosses the C(V) knee |
+| output capacitor | VOUT in regulation, 0.92 to 1.08 V | nfet_01v8_lvt, gate on VOUT, the rest on VSS | MIM over nfet, 63 units |
+
+The output capacitor passes through depletion once, while VOUT rises from 0 V, and the study judges it over the regulated range. Its measured array gives 50.7 pF in 10,567 um2, where stacked MIMs would need about 23,100 um2 for the same capacitance.
+
+## Second simulations
+
+Each kind of figure the model gives is compared once with ngspice, in `tests/test_sizing_model.py` and `tests/test_sizing_point.py`.
+
+| Figure | Model | ngspice |
+|---|---|---|
+| one packet through a pfet_01v8 of 20 um gated by the other flying node, ss/-20 C (design review item 1) | 0.200 pC | 0.210 pC |
+| reverse current of a 1 um pfet_01v8_lvt, L 0.5 um, gated at 0.81 V, ff/85 C (item 11) | 0.460 uA/um | 0.463 uA/um |
+| one recharge half-cycle of a 20 um pfet_01v8_lvt at the same bias, 250 ns | 1.53 pC | 1.44 pC |
+| lowest node from rest, cross-coupled cell, ss/-20 C, 0.45 V | -0.351 V | -0.374 V |
+| the same, coupled cell | -0.227 V | -0.204 V |
+| droop of the rectifier at the worst point, design point with ideal phases | 0.338 V | 0.344 V |
+
+For the CI time budget (review of the changes, item 2), one ngspice run of the two-cell rectifier over 40 periods at 2 MHz takes 10 to 15 s of one core here, about 10 s of it loading the kit's library (`design/margin.toml`).
+
+## What the model leaves out
+
+| Left out | Where it is taken up |
+|---|---|
+| the ring: the phases are ideal levels behind the bootstrap capacitors, with linear edges | sizing part 2 and the ring's issue |
+| the gate clamps' own dynamics: each gate sits exactly at its clamp | the margin, from the comparison with ngspice |
+| the n-well's diode to the substrate, which neither the kit's models nor extraction carry | the junction goal of -0.3 V on every node with an n-type junction |
+| the loop: every figure is at full speed, 2 MHz | sizing part 2 |
+| wiring between blocks | the plan's 40% allowance, until the layout |
