@@ -56,11 +56,11 @@ The linear model of Seeman and Sanders gives R_SSL = 105 kOhm and R_FSL = 2.2 kO
 | wiring and spacing, the plan's 40% of the above | 16,886 |
 | total | 59,102 |
 
-The least-area point that meets the output, ripple and stress limits is estimated at 59,100 um2, over the area row's 50,000 um2. That estimate follows the plan's method, whose 40% allowance for wiring and spacing comes on top of arrays that already carry their dummy rings and trunks, so the layout may do better. It stands in `signoff/pending` as `miss:sizing:area`. The levers we see are a smaller unit for the gate-coupling capacitors, which are a few units each inside a full ring of 5 um dummies, and a higher frequency from the ring, since the capacitors scale with 1/f. The output capacitor is a fifth of the total because N = 2 makes large packets. Four stages halve the packet, but their extra arrays cost more than they save in the search.
+The least-area point that meets the output, ripple and stress limits is estimated at 59,100 um2, over the area row's 50,000 um2. That estimate follows the plan's method, whose 40% allowance for wiring and spacing comes on top of arrays that already carry their dummy rings and trunks, so the layout may do better. It stands in `signoff/pending` as `miss:sizing:area`. The levers we see are a smaller unit for the gate-coupling capacitors, which are a few units each inside a full ring of 5 um dummies, and a higher frequency from the ring, since the capacitors scale with 1/f. The output capacitor is a fifth of the total because N = 2 makes large packets. In the search, four stages, which halve the packet, came out larger for their extra arrays.
 
 ### Margin and the model against a transient
 
-The margin is fixed before the fault is looked at, in `design/margin.toml` (`build/venv/bin/python -m pickup.sizing.margin`). It compares the packet model with an ngspice transient of the whole rectifier on ideal phase sources at ss/-20 C, VIN 0.45 V and 2 MHz, at no load and 5 uA (item 7 of the issue), and runs 8 fixed-seed mismatch samples of the 5 uA run in the kit's ss_mm section.
+The margin is fixed before the fault is looked at, in `design/margin.toml` (`build/venv/bin/python -m pickup.sizing.margin`). It compares the packet model with an ngspice transient of the whole rectifier on ideal phase sources at ss/-20 C, VIN 0.45 V and 2 MHz, at no load and 5 uA, and runs 8 fixed-seed mismatch samples of the 5 uA run in the kit's ss_mm section.
 
 | Sizes | Model, no load / 5 uA | ngspice, no load / 5 uA | Droop, model over ngspice | Model minus ngspice at 5 uA |
 |---|---|---|---|---|
@@ -68,7 +68,7 @@ The margin is fixed before the fault is looked at, in `design/margin.toml` (`bui
 | an earlier design point (N = 2, 18 units, input coupling 2, W 16 and 10 um) | 1.708 / 1.332 V | 1.615 / 1.232 V | 0.98 | +100 mV |
 | this design point | 1.714 / 1.375 V | 1.627 / 1.283 V | 0.98 | +92 mV |
 
-The model's droop agrees with ngspice's within 2% at all three, so R_out is right. Its open-circuit level is not. It is 27 mV low on the plan's sizes and 92 to 100 mV high on the design points, whose input switches have weak coupled gates. The model holds each clamped gate exactly at its clamp, where ngspice's gate sits a little off it, and with a ratio of 0.6 that matters. The mismatch samples spread by 1.0 mV (one standard deviation). The margin is the largest error plus three standard deviations, rounded up to 5 mV, which gives 0.105 V. We found the error by iterating. A margin of 35 mV from the plan's sizes led the search to a point 100 mV optimistic, and so the margin file keeps every earlier point's comparison. The design point that the 0.105 V margin gives is 92 mV optimistic, inside it. ngspice's VOUT at the worst point with ideal phases, 1.283 V, is higher than the design point's 1.068 V because ideal phases carry no bootstrap capacitor.
+The model's droop agrees with ngspice's within 2% at all three, so R_out is right. Its open-circuit level is not. It is 27 mV low on the plan's sizes and 92 to 100 mV high on the design points, whose input switches have weak coupled gates. The model holds each clamped gate exactly at its clamp, where ngspice's gate sits a little off it, and with a ratio of 0.6 that matters. The mismatch samples spread by 1.0 mV (one standard deviation). The margin is the largest error plus three standard deviations, rounded up to 5 mV, which gives 0.105 V. We found the error by iterating. Each margin, from the points measured so far, led the search to a new point with an error of its own, so the margin file keeps every earlier point's comparison and the margin never shrinks. The design point that the 0.105 V margin gives is 92 mV optimistic, inside it. ngspice's VOUT at the worst point with ideal phases, 1.283 V, is higher than the design point's 1.068 V because ideal phases carry no bootstrap capacitor.
 
 ### The half_flying_cap fault
 
@@ -82,7 +82,7 @@ With one of the four flying capacitors halved, the model gives 1.011 V at the wo
 | `pickup/tables/cv_*.txt` | `build/venv/bin/python -m pickup.tables.generate` | C(V) of the MOS capacitor parts (capacitor-array issue) |
 | `design/arrays.toml` | `build/venv/bin/python -m pickup.sizing.arrays`, after `signoff run signoff/pump.toml` | each measured capacitor array's unit capacitance at each corner, plate parasitics, pitch and drawn area, and the switch cells' area per um |
 | `design/margin.toml` | `build/venv/bin/python -m pickup.sizing.margin` | the model against ngspice on the plan's sizes, the mismatch spread, and the margin |
-| `design/pump.toml` | `build/venv/bin/python -m pickup.sizing.point` | the design point and every figure below |
+| `design/pump.toml` | `build/venv/bin/python -m pickup.sizing.point` | the design point and every figure in this document |
 
 Each generated file says so in its first line, with the commit it was made at.
 
@@ -107,13 +107,13 @@ k is the division of the driver's swing by the bootstrap capacitor against the p
 
 ### Packet model
 
-The linear model hides a switch that stops before its node reaches its target (design review, item 1), and a switch that conducts backwards while it should be off (item 11). `pickup/sizing/cell.py` therefore integrates one cell through whole periods in time, with both flying nodes, every switch read from the device tables at the voltages its terminals really have, and the flying capacitor's C(V). The driver is a square wave from -VIN to 2·VIN with linear edges, behind its bootstrap capacitor. The bootstrap capacitor is recharged while its output rests, so each packet's sag ends at the next edge. Each gate follows its coupling phase times its coupling ratio, clamped at VIN (input switch) or VOUT (output switch), or for the cross gating the other flying node. Each output switch's well sits at the higher of its node and VOUT, as a well selector of two small pfets gives it. The step is implicit in the flying node, with the switches' slope taken over 1 mV. A run tallies the charge delivered to VOUT in the last period, the charge returned through a switch still on through its node's opposite edge, the reverse current of each switch while it should be off, each capacitor's voltage range, the lowest flying node and the largest voltage across any two terminals of a switch.
+The linear model hides a switch that stops before its node reaches its target (design review, item 1), and a switch that conducts backwards while it should be off (item 11). `pickup/sizing/cell.py` therefore integrates one cell through whole periods in time, with both flying nodes, every switch read from the device tables at the voltages its terminals really have, and the flying capacitor's C(V). The driver is a square wave from -VIN to 2·VIN with linear edges, behind its bootstrap capacitor. The bootstrap capacitor is recharged while its output rests, so each packet's sag ends at the next edge. Each gate follows its coupling phase times its coupling ratio, clamped at VIN (input switch) or VOUT (output switch), or for the cross gating the other flying node. Each output switch's well sits at the higher of its node and VOUT, as a well selector of two small pfets gives it. Each step is implicit in the flying node and solved by Newton's method, with the switches' slope taken over 1 mV. Each edge and the two edge times after it take 40 steps, where the gates race the node, and the rest of a half period takes steps of 2.5 ns. A run whose last Newton correction exceeds 10 mV anywhere gives no figure, which fails every check. A run tallies the charge delivered to VOUT in the last period, the charge returned through a switch still on through its node's opposite edge, the reverse current of each switch while it should be off, each capacitor's voltage range, the lowest flying node and the largest voltage across any two terminals of a switch.
 
 The output at a load is found by holding VOUT at seven points from 0.8 V to 1.6 V, taking each cell's charge a period, and interpolating where N·f·q falls to the load. The local slope there is the output impedance that the tables below give.
 
 ### Start from 0 V
 
-For the gating choice and the junction goal, a cell starts with every node at 0 V and VOUT on its share of COUT with the 5 uA load that fades below 0.1 V. The phases rest at 0 V and reach full swing at their first edge, which is harsher than a ring whose swing grows from zero, except that such a ring's first periods are slower.
+For the gating choice and the junction goal, a cell starts with every node at 0 V and VOUT on its share of COUT with the 5 uA load that fades below 0.1 V. The phases rest at 0 V and take their full swing at the first edge. A real ring's swing grows over its first periods, with slower edges, so the start-up bench on the real ring settles the dip.
 
 ### Capacitors and area
 
