@@ -14,9 +14,10 @@ PROBE = 1e-3
 SETTLED_AFTER = 3
 # steps on each edge, where the gates race the flying node
 EDGE_STEPS = 40
-# Newton iterations of each implicit step, and the largest last correction, in V, of a resolved run.
+# at most this many Newton iterations a step, two as a rule
 NEWTON = 5
-# Newton converges quadratically here, so a last correction of this size leaves well under a millivolt
+# the largest last Newton correction, in V, of a resolved run; Newton converges quadratically here, so a last
+# correction of this size leaves well under a millivolt
 RESOLUTION = 10e-3
 
 
@@ -82,14 +83,11 @@ class Run:
     returned_output: numpy.ndarray = None    # C back out of VOUT while the phase falls
     leak_input: numpy.ndarray = None    # mean A back into the rail while the input switch should be off
     leak_output: numpy.ndarray = None   # mean A out of VOUT while the output switch should be off
-    lowest: numpy.ndarray = None        # V, lowest flying node in the last period
-    highest: numpy.ndarray = None       # V, highest flying node in the last period
-    lowest_ever: numpy.ndarray = None   # V, lowest flying node over the whole run
+    lowest_ever: numpy.ndarray = None   # V, lowest flying node over the whole run, each input switch's n+ too
     flying_range: tuple = None          # V, least and greatest X minus phase
     input_gate_range: tuple = None      # V, least and greatest input gate minus its coupling phase
     output_gate_range: tuple = None     # V, least and greatest output gate minus its coupling phase
-    stress: numpy.ndarray = None        # V, largest gate to source, drain or body of any switch
-    junction: numpy.ndarray = None      # V, lowest n+ diffusion of an input switch over the run
+    stress: numpy.ndarray = None        # V, largest voltage across any two terminals of a switch
     vout: numpy.ndarray = None          # V at the end
     periods: int = 0
     settled: bool = True
@@ -195,8 +193,6 @@ def simulate(cell, corner, vin, vout, periods, steps=1000, load=None, output_sha
         ranges = {name: [numpy.full_like(vin, numpy.inf), numpy.full_like(vin, -numpy.inf)]
                   for name in ("flying", "input_gate", "output_gate")}
         stress = numpy.zeros_like(vin)
-        lowest = numpy.full_like(vin, numpy.inf)
-        highest = numpy.full_like(vin, -numpy.inf)
         for index in range(count_of_steps):
             step = times[index + 1, 0] - times[index, 0]
             # the bootstrap capacitors are recharged while their output rests, so their sag ends at each edge
@@ -282,14 +278,12 @@ def simulate(cell, corner, vin, vout, periods, steps=1000, load=None, output_sha
             sag = sag + (change - dp)
             if share is not None:
                 vout = vout - (flow_output.sum(axis=0) + sink * numpy.clip(vout / 0.1, 0, 1) * step) / share
-            lowest = numpy.minimum(lowest, x.min(axis=0))
-            highest = numpy.maximum(highest, x.max(axis=0))
+            lowest_ever = numpy.minimum(lowest_ever, x.min(axis=0))
             if trace:
                 for name, value in (("time", numpy.full_like(vin, (count - 1) * cell.period + times[index + 1, 0])),
                                     ("x1", x[0]), ("x2", x[1]), ("p1", phases[0]), ("p2", phases[1]),
                                     ("vout", vout)):
                     traces[name].append(value.copy())
-        lowest_ever = numpy.minimum(lowest_ever, lowest)
         history.append(tally["delivered"])
         if settle is not None and len(history) >= SETTLED_AFTER:
             previous, last = history[-2], history[-1]
@@ -301,10 +295,10 @@ def simulate(cell, corner, vin, vout, periods, steps=1000, load=None, output_sha
         delivered=tally["delivered"], drawn=tally["drawn"],
         returned_input=tally["returned_input"], returned_output=tally["returned_output"],
         leak_input=tally["leak_input"] / resting, leak_output=tally["leak_output"] / resting,
-        lowest=lowest, highest=highest, lowest_ever=lowest_ever,
+        lowest_ever=lowest_ever,
         flying_range=tuple(ranges["flying"]), input_gate_range=tuple(ranges["input_gate"]),
         output_gate_range=tuple(ranges["output_gate"]),
-        stress=stress, junction=lowest_ever, vout=vout, periods=count, settled=settled,
+        stress=stress, vout=vout, periods=count, settled=settled,
         resolved=unsettled_step <= RESOLUTION)
     if trace:
         run.trace = {name: numpy.array(values) for name, values in traces.items()}
