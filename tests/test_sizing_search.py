@@ -138,3 +138,18 @@ def test_ranked_leaves_out_a_candidate_short_at_another_corner():
     found = {(Group(), 4): (numpy.array([TARGET + 0.05, TARGET + 0.05]), numpy.array([1e5, 1e5]),
                             numpy.array([False, True]), numpy.array([49, 49]))}
     assert [row[3] for row in search.ranked(found, LIMITS, MARGIN, 5, sizes)] == [1]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_ripple_units_take_the_largest_packet_in_either_order(order):
+    packets = [("ss_-20", numpy.array([1e-12, 2e-12])), ("ff_85", numpy.array([3e-12, 1e-12]))]
+    packets = [packets[index] for index in order]
+    units = search.ripple_units(packets, LIMITS)
+    each = [float(search.capacitors.Bank("nlvt", 1).farads(1.0, corner)) for corner in ("ss_-20", "ff_85")]
+    assert units[0] >= 3e-12 / (LIMITS.ripple * each[1])
+    assert units[1] >= 2e-12 / (LIMITS.ripple * each[0])
+
+
+def test_ripple_units_without_a_packet_fail():
+    units = search.ripple_units([("tt_27", numpy.array([float("nan"), -1e-13, 1e-12]))], LIMITS)
+    assert list(units[:2]) == [0, 0] and units[2] >= 2

@@ -131,8 +131,8 @@ def flying_of(group, sizes, corner, halved=False):
     scale = numpy.array([[0.5], [1.0]]) if halved else 1.0
     if group.flying_kind == "plvt":
         return lambda volts: unit.farads(-volts, corner) * units * scale
-    constant = float(unit.farads(0.0, corner))
-    return lambda volts: constant * units * scale + 0 * volts
+    farads = float(unit.farads(0.0, corner))
+    return lambda volts: farads * units * scale + 0 * volts
 
 
 def cell_of(group, sizes, corner, halved=False):

@@ -71,7 +71,7 @@ def compare(group, sizes, corner=WORST, log=print):
             "model_full_load": found[LOAD][0], "ngspice_full_load": found[LOAD][1],
             "model_droop": model_droop, "ngspice_droop": spice_droop, "droop_ratio": model_droop / spice_droop,
             "output_error": found[LOAD][0] - found[LOAD][1],
-            # wall time of one ngspice run of four cells (48 transistors) over PERIODS periods, library load included
+            # wall time of the full-load ngspice run over PERIODS periods, the library's loading included
             "ngspice_seconds": found[LOAD][3], "ngspice_periods": float(PERIODS)}
 
 
@@ -134,8 +134,7 @@ def main(arguments=None):
     sampled = studied[-1][0]
     # Earlier design points' comparisons stay, so that the margin never forgets an error the search has
     # already run into. Each keeps the commit it was measured at.
-    names = [f"{float(getattr(sizes, field)[0]):g}" for _, _, sizes in studied for field in FIELDS]
-    current = {tuple(names[index:index + len(FIELDS)]) for index in range(0, len(names), len(FIELDS))}
+    current = {tuple(f"{float(getattr(sizes, field)[0]):g}" for field in FIELDS) for _, _, sizes in studied}
     for entry in earlier(Path(arguments.out)):
         if tuple(entry["sizes"]) not in current and entry["on"] != studied[0][0]:
             studied.append(("an earlier design point", None, None))

@@ -128,14 +128,7 @@ def sweep(chosen, limits, target, workers=4):
         results = pool.map(worst_charges, [(group, limits, target) for group in chosen])
     found = {}
     for group, (charges, at_target, packets) in zip(chosen, results):
-        counts = numpy.zeros(len(charges))
-        for corner, packet in packets.items():
-            unit = float(capacitors.Bank("nlvt", 1).farads(specification.NOMINAL, corner))
-            # a packet the model could not resolve leaves its candidate without an output capacitor
-            counts = numpy.where(numpy.isfinite(packet) & (counts >= 0),
-                                 numpy.maximum(counts, numpy.ceil(packet / (limits.ripple * unit) - 1e-9)), -1)
-        units = numpy.array([capacitors.compact("nlvt", max(int(count), 2)) if count > 0 else 0
-                             for count in counts])
+        units = ripple_units(packets.items(), limits)
         for stages in STAGES:
             outputs, resistances = design.crossing(design.POINTS, stages * group.frequency * charges, limits.load)
             others = numpy.all([stages * group.frequency * numpy.nan_to_num(charge, nan=-1.0) >= limits.load
@@ -190,20 +183,24 @@ def areas(group, sizes, stages, output_units):
     return found
 
 
-def output_units(group, sizes, limits):
-    """The fewest units of the output capacitor that hold one no-load packet within the ripple limit at every
-    corner and input, with VOUT at its nominal 1.0 V."""
-    needed = numpy.ones(len(sizes), dtype=int)
-    for corner in CORNERS:
+def ripple_units(packets, limits):
+    """The fewest units of the output capacitor that hold the largest of (corner, packets) within the ripple
+    limit, for each candidate. A packet the model could not resolve, or no positive packet at all, leaves its
+    candidate 0 units, which fails the ripple check."""
+    counts = None
+    for corner, packet in packets:
         unit = float(capacitors.Bank("nlvt", 1).farads(specification.NOMINAL, corner))
-        for vin in limits.inputs:
-            charges, _ = design.packets(group, sizes, corner, vin, points=(specification.NOMINAL,))
-            # each of a cell's two nodes delivers one packet a period
-            packet = charges[:, 0] / 2
-            # an unresolved run leaves no packet, and its candidate 0 units, which fails the ripple check
-            counts = numpy.where(numpy.isfinite(packet), numpy.ceil(packet / (limits.ripple * unit) - 1e-9), -1)
-            needed = numpy.where((needed < 0) | (counts < 0), -1, numpy.maximum(needed, counts)).astype(int)
-    return numpy.array([capacitors.compact("nlvt", max(int(count), 2)) if count > 0 else 0 for count in needed])
+        count = numpy.where(numpy.isfinite(packet), numpy.ceil(packet / (limits.ripple * unit) - 1e-9), -1)
+        counts = count if counts is None else numpy.where((counts < 0) | (count < 0), -1,
+                                                          numpy.maximum(counts, count))
+    return numpy.array([capacitors.compact("nlvt", max(int(count), 2)) if count > 0 else 0 for count in counts])
+
+
+def output_units(group, sizes, limits):
+    """ripple_units over every corner and input, with VOUT at its nominal 1.0 V."""
+    # each of a cell's two nodes delivers one packet a period
+    return ripple_units(((corner, design.packets(group, sizes, corner, vin, points=(specification.NOMINAL,))[0]
+                          [:, 0] / 2) for corner in CORNERS for vin in limits.inputs), limits)
 
 
 def ranked(found, limits, margin, count, sizes=None):
