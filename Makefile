@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard pickup/*.py pickup/*/*.py)
 
-.PHONY: all install tools netlist layout signoff test clean
+.PHONY: all install tools netlist layout signoff rules test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -36,6 +36,10 @@ layout: install netlist
 
 signoff: layout
 	signoff run signoff/pump.toml
+
+# our own rule decks, on every cell that make layout wrote; a cell without its GDS fails
+rules: install
+	$(PY) rules/capm.py $(CELLS:%=build/gds/%.gds)
 
 test: install netlist
 	$(PY) -m pytest -q -rxX

@@ -53,9 +53,11 @@ def refused(given, reason):
 def test_density_of_two_capacitances(tmp_path, capsys):
     found = printed(capsys, PAIR, "fly", ["fly_c1_pf", "fly_c2_pf"], DENSITY / "flying_pair.log", drawn(tmp_path, PAIR))
     # 1.23456 pF + 1.19753 pF is 2432.09 fF, over 100 um by 50 um is 0.486418 fF/um2. Eight units of 5 um capm
-    # step 5.84 um along a row and 6.48 um between rows, 302.746 um2, which gives 8.03344 fF/um2.
+    # over a pfet 5.1 um wide step 5.84 um along a row and 7.615 um between rows (0.56 um of tap below the
+    # diffusion, 0.505 um of gate pad and well above it, 1.45 um to the next row's tap), 355.767 um2, which
+    # gives 6.83608 fF/um2.
     assert found == {"fly_area_um2": 5000.0, "fly_density": pytest.approx(0.4864, abs=5e-5),
-                     "fly_unit_density": pytest.approx(8.0334, abs=5e-5)}
+                     "fly_unit_density": pytest.approx(6.8361, abs=5e-5)}
 
 
 @pytest.mark.parametrize("case, names, reason", [
@@ -97,17 +99,17 @@ def test_truncated_gds(tmp_path):
 
 
 def test_hand_ratio_of_nfet_array(tmp_path, capsys):
-    # a unit: 10 um by 10 um of capm at 2.06 fF/um2, and a gate 10 um wide and 10.55 um long at 7.37 fF/um2
-    hand_pf = 4 * (10 * 10 * 2.06 + 10 * 10.55 * 7.37) / 1000
+    # a unit: 10 um by 10 um of capm at 2.06 fF/um2, and a gate 10.1 um wide and 10.55 um long at 7.37 fF/um2
+    hand_pf = 4 * (10 * 10 * 2.06 + 10.1 * 10.55 * 7.37) / 1000
     found = printed(capsys, OUTPUT, "cout", ["cout_pf"], DENSITY / "output_cap.log", drawn(tmp_path, OUTPUT), hand=True)
-    assert hand_pf == pytest.approx(3.93414)
+    assert hand_pf == pytest.approx(3.96524)
     assert found["cout_hand_ratio"] == pytest.approx(3.812 / hand_pf, abs=5e-5)
     assert found["cout_density"] == pytest.approx(3812 / 5000, abs=5e-5)
 
 
 @pytest.mark.parametrize("factor", [0.5, 2])
 def test_hand_ratio_shows_a_factor_of_two(factor, tmp_path, capsys):
-    hand_pf = 4 * (10 * 10 * 2.06 + 10 * 10.55 * 7.37) / 1000
+    hand_pf = 4 * (10 * 10 * 2.06 + 10.1 * 10.55 * 7.37) / 1000
     log = tmp_path / "run.log"
     log.write_text(f"cout_pf = {factor * hand_pf:e}\n")
     found = printed(capsys, OUTPUT, "cout", ["cout_pf"], log, drawn(tmp_path, OUTPUT), hand=True)

@@ -1,3 +1,4 @@
+from dataclasses import replace
 from fractions import Fraction
 
 import klayout.db as db
@@ -8,6 +9,7 @@ from pickup.draw import DrawError
 from pickup.netlist import NetlistError
 from pickup.primitives import caparray
 from pickup.primitives.caparray import Array, Capacitor
+from rules import capm
 
 from conftest import NETLISTS
 
@@ -173,7 +175,7 @@ def test_refused_columns():
 
 
 def test_two_capacitors_share_only_vss():
-    finger = (1, 2.55)
+    finger = (2.1, 2.55)
     shared = (Capacitor("VSS", "B1", 4), Capacitor("VSS", "B2", 4))
     assert Array("nlvt", 2, 2, shared, finger).counts == [4, 4]
     with pytest.raises(DrawError, match="two capacitors share a net"):
@@ -219,8 +221,8 @@ def test_varactor_part_needs_its_well_on_vss():
     with pytest.raises(DrawError, match="n-well sits at VSS, so its capacitor's top plate must be VSS, not T"):
         Array("varlvt", 2, 2, (Capacitor("T", "B", 4),), (1, 1.6))
     varactor = caparray.from_netlist(netlist.read(NETLISTS / f"{VARACTOR}.spice", VARACTOR))
-    assert (varactor.finger, varactor.capacitors) == ((10.18, 9.6), (Capacitor("VSS", "VOUT", 49),))
-    assert varactor.devices(7) == [magic.Device("cap_var_lvt", 10.18, 9.6, 1)]
+    assert (varactor.finger, varactor.capacitors) == ((10.18, 10.16), (Capacitor("VSS", "VOUT", 49),))
+    assert varactor.devices(7) == [magic.Device("cap_var_lvt", 10.18, 10.16, 1)]
 
 
 def test_shorted_or_grounded_capacitor_refused():
@@ -232,7 +234,7 @@ def test_shorted_or_grounded_capacitor_refused():
 
 def test_sizes_from_schematic():
     array = caparray.from_netlist(netlist.read(NETLISTS / f"{FLYING}.spice", FLYING))
-    assert (array.part, array.width, array.length, array.finger) == ("plvt", 5, 5, (3.96, 5.55))
+    assert (array.part, array.width, array.length, array.finger) == ("plvt", 5, 5, (5.1, 5.55))
     assert array.capacitors == (Capacitor("X1", "P1", 8), Capacitor("X2", "P2", 8))
     assert array.below_ground == {"P1", "P2"}
     assert array.name == FLYING
@@ -264,7 +266,7 @@ def test_mark_outside_a_subcircuit_refused():
 
 def mos_array(part, finger, devices, width=5, length=5):
     model = caparray.PARTS[part]
-    top = "VSS" if part == "nlvt" else "X"
+    top = "X" if part == "plvt" else "VSS"
     array = Array(part, width, length, (Capacitor(top, "P", 4),), finger)
     columns = caparray.choose_columns(array)
     items = array.devices(columns)
@@ -272,54 +274,76 @@ def mos_array(part, finger, devices, width=5, length=5):
     return array, [paths[item] for item in items], [magic.geometry(paths[item], item) for item in items], model
 
 
-def test_too_wide_a_part_refused_and_its_suggestion_drawn(devices):
-    array, paths, geometries, _ = mos_array("plvt", (4.5, 5.55), devices)
-    with pytest.raises(DrawError, match="make it at most") as refused:
-        caparray.draw(array, paths, geometries)
-    suggested = float(str(refused.value).split("at most ")[1].split(" um")[0])
-    assert suggested == 3.96
-    array, paths, geometries, _ = mos_array("plvt", (suggested, 5.55), devices)
-    caparray.draw(array, paths, geometries)
-    array, paths, geometries, _ = mos_array("plvt", (round(suggested + 0.005, 3), 5.55), devices)
-    with pytest.raises(DrawError, match="make it at most"):
-        caparray.draw(array, paths, geometries)
+def suggestion(refused):
+    return float(str(refused.value).split("at least " if "at least" in str(refused.value) else "at most ")[1]
+                 .split(" um")[0])
 
 
-def test_varactors_too_close_refused_and_the_suggestion_drawn(devices):
-    array = Array("varlvt", 5, 5, (Capacitor("VSS", "P", 4),), (4, 4.7))
-    columns = caparray.choose_columns(array)
+@pytest.mark.parametrize("part", ["nlvt", "plvt", "varlvt"])
+def test_too_narrow_a_part_refused(part):
+    top = "X" if part == "plvt" else "VSS"
+    with pytest.raises(DrawError, match="uncovered; make it at least 5.1 um wide") as refused:
+        Array(part, 5, 5, (Capacitor(top, "P", 4),), (5.095, 5.55))
+    assert Array(part, 5, 5, (Capacitor(top, "P", 4),), (suggestion(refused), 5.55)).finger == (5.1, 5.55)
 
+
+@pytest.mark.parametrize("part, least", [("nlvt", 5.55), ("plvt", 5.55), ("varlvt", 5.16)])
+def test_too_short_a_part_refused(part, least):
+    # a shorter part would put the contacts between its fingers under a capm
+    top = "X" if part == "plvt" else "VSS"
+    with pytest.raises(DrawError, match=f"lengthen L to at least {least:g} um") as refused:
+        Array(part, 5, 5, (Capacitor(top, "P", 4),), (5.1, round(least - 0.01, 2)))
+    assert suggestion(refused) == least
+    assert Array(part, 5, 5, (Capacitor(top, "P", 4),), (5.1, least)).finger == (5.1, least)
+
+
+def test_a_wider_part_widens_the_row_pitch():
+    narrow = Array("plvt", 5, 5, (Capacitor("X", "P", 4),), (5.1, 5.55))
+    wide = Array("plvt", 5, 5, (Capacitor("X", "P", 4),), (5.6, 5.55))
+    assert caparray.unit_pitch(wide)[1] - caparray.unit_pitch(narrow)[1] == 500
+    assert caparray.unit_pitch(narrow)[0] == caparray.unit_pitch(wide)[0] == 5840
+
+
+def test_a_longer_part_widens_the_unit_pitch():
+    assert caparray.unit_pitch(Array("nlvt", 5, 5, (Capacitor("VSS", "P", 4),), (5.1, 5.6)))[0] == 5890
+    assert caparray.unit_pitch(Array("varlvt", 5, 5, (Capacitor("VSS", "P", 4),), (5.1, 5.2)))[0] == 5880
+
+
+def test_varactors_too_close_to_the_end_dummies_refused_and_the_suggestion_drawn(devices):
     def attempt(length):
-        trial = Array("varlvt", 5, 5, (Capacitor("VSS", "P", 4),), (4, length))
-        items = trial.devices(columns)
+        trial = Array("varlvt", 5, 5, (Capacitor("VSS", "P", 4),), (5.1, length))
+        items = trial.devices(caparray.choose_columns(trial))
         paths = magic.generate(items, devices)
         return caparray.draw(trial, [paths[item] for item in items],
-                             [magic.geometry(paths[item], item) for item in items], columns=columns)
+                             [magic.geometry(paths[item], item) for item in items])
 
     with pytest.raises(DrawError, match="shorten L to at most") as refused:
-        attempt(4.7)
-    suggested = float(str(refused.value).split("at most ")[1].split(" um")[0])
-    assert suggested == 4.6
-    attempt(suggested)
+        attempt(5.3)
+    assert suggestion(refused) == 5.24
+    attempt(5.24)
     with pytest.raises(DrawError, match="shorten L"):
-        attempt(round(suggested + 0.005, 3))
+        attempt(5.25)
 
 
 def test_too_long_a_part_refused_and_its_suggestion_drawn(devices):
-    array, paths, geometries, _ = mos_array("nlvt", (4, 5.8), devices)
+    array, paths, geometries, _ = mos_array("nlvt", (5.1, 5.8), devices)
     with pytest.raises(DrawError, match="shorten L to at most") as refused:
         caparray.draw(array, paths, geometries)
-    suggested = float(str(refused.value).split("at most ")[1].split(" um")[0])
-    assert 5.5 < suggested < 5.8
-    array, paths, geometries, _ = mos_array("nlvt", (4, suggested), devices)
+    assert suggestion(refused) == 5.63
+    array, paths, geometries, _ = mos_array("nlvt", (5.1, 5.63), devices)
     caparray.draw(array, paths, geometries)
-    array, paths, geometries, _ = mos_array("nlvt", (4, round(suggested + 0.005, 3)), devices)
+    array, paths, geometries, _ = mos_array("nlvt", (5.1, 5.64), devices)
     with pytest.raises(DrawError, match="shorten L"):
         caparray.draw(array, paths, geometries)
 
 
+def test_length_off_the_generators_step_refused():
+    with pytest.raises(DrawError, match="give L in steps of 10 nm"):
+        Array("nlvt", 5, 5, (Capacitor("VSS", "P", 4),), (5.1, 5.565))
+
+
 def test_build_check_counts_the_rows_tap_strips(devices):
-    array, paths, geometries, _ = mos_array("nlvt", (4, 5.55), devices)
+    array, paths, geometries, _ = mos_array("nlvt", (5.1, 5.55), devices)
     drawn = caparray.draw(array, paths, geometries)
     rows = sum(array.counts) // drawn.columns + 2
     ports = ["P", "VSS"]
@@ -327,3 +351,29 @@ def test_build_check_counts_the_rows_tap_strips(devices):
     for wrong in (rows - 1, rows + 1):
         found = cells.problems(drawn.canvas, ports, ["VSS"], rings=1, strips=wrong)
         assert found == [f"the tap has {rows} pieces besides its rings, the cell has {wrong} tap strips"]
+
+
+@pytest.mark.parametrize("part, finger", [("nlvt", (5.1, 5.55)), ("plvt", (5.1, 5.55)), ("varlvt", (5.1, 5.16)),
+                                          ("nlvt", (5.6, 5.63)), ("plvt", (6, 5.6)), ("varlvt", (5.5, 5.24))])
+def test_mos_part_covers_every_capm(devices, part, finger):
+    array, paths, geometries, _ = mos_array(part, finger, devices)
+    drawn = caparray.draw(array, paths, geometries)
+    units = (drawn.columns + 2) * (4 // drawn.columns + 2)
+    assert capm.violations(drawn.canvas.layout, drawn.canvas.cell) == ([], units)
+
+
+@pytest.mark.parametrize("part", ["mim", "stack"])
+def test_mim_arrays_meet_capm_10(part):
+    drawn = caparray.draw(pair(8, 8, part=part))
+    assert capm.violations(drawn.canvas.layout, drawn.canvas.cell)[0] == []
+
+
+def test_a_generator_that_draws_otherwise_is_refused(devices):
+    array, paths, geometries, _ = mos_array("nlvt", (5.1, 5.55), devices)
+    taller = [replace(item, bbox=item.bbox.grown(0, 5)) for item in geometries]
+    with pytest.raises(DrawError, match="reaches 465 nm above it, where the row expects 5100 nm and 460 nm"):
+        caparray.draw(array, paths, taller)
+    row = geometries[0]
+    stretched = replace(row, contacts=row.contacts[:1] + [box.moved(5, 0) for box in row.contacts[1:]])
+    with pytest.raises(DrawError, match="steps 5845 nm from contact to contact, the units 5840 nm"):
+        caparray.draw(array, paths, [stretched] + geometries[1:])

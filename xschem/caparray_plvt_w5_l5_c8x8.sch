@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=X1}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=P1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 0 0 0 {name=M1
 L=5.55
-W=31.68
+W=40.8
 nf=8
 mult=1
 model=pfet_01v8_lvt
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 400 -30 0 0 {name=l10 lab=X2}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l11 lab=P2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 0 0 0 {name=M2
 L=5.55
-W=31.68
+W=40.8
 nf=8
 mult=1
 model=pfet_01v8_lvt

@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=VSS}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=VOUT}
 C {sky130_fd_pr/cap_var_lvt.sym} 200 0 0 0 {name=C2
 W=10.18
-L=9.6
+L=10.16
 VM=49
 model=cap_var_lvt
 spiceprefix=X

@@ -40,6 +40,12 @@ TAP_TO_DIFFUSION = tech.DIFFTAP_SPACE
 POLY_TO_TAP = 270
 # from the top of a pfet's n-well to the next row's n-tap
 WELL_TO_TAP = tech.NWELL_SPACE + tech.NWELL_OVER_NTAP
+# capm.10: the MOS part's diffusion and poly reach this far past every capm edge, its contacts and pads lie outside
+MOS_OVER_CAPM = 50
+# between two fingers' poly: a transistor's shared source or drain contact, or two varactors' shared tap contact
+FINGER_GAP = {"nlvt": 290, "plvt": 290, "varlvt": 680}
+# how far the generator's device reaches above its diffusion: the gate pad, and a pfet's n-well over it
+GATE_ABOVE = {"nlvt": 460, "plvt": 505, "varlvt": 460}
 
 
 @dataclass(frozen=True)
@@ -100,6 +106,7 @@ class Array:
         if len(set(nets)) != len(nets) and len(self.capacitors) > 1:
             raise DrawError(f"two capacitors share a net among {', '.join(nets)}")
         self.refuse_below_ground()
+        self.refuse_uncovered()
         if not arrangements(self.counts):
             raise DrawError(f"unit counts {self.counts} leave no row width of at least 2 that keeps each capacitor "
                             f"in whole rows about the middle")
@@ -119,6 +126,25 @@ class Array:
                 raise DrawError(f"{self.model} part: its {'diffusion' if self.part == 'nlvt' else 'n-well'} "
                                 f"would sit on {capacitor.top}, which the schematic marks as going below ground; "
                                 f"use a MIM alone there")
+
+    def refuse_uncovered(self):
+        # capm.10: a layer under a capm covers it completely or is absent
+        if self.finger is None:
+            return
+        finger_width, finger_length = (tech.nm(value) for value in self.finger)
+        if finger_length % (2 * tech.GRID):
+            raise DrawError(f"{self.name}: the generator steps a {self.finger[1]:g} um finger's contacts to the next "
+                            f"{2 * tech.GRID} nm, off the units' pitch; give L in steps of {2 * tech.GRID} nm")
+        least_width = tech.nm(self.length) + 2 * MOS_OVER_CAPM
+        if finger_width < least_width:
+            raise DrawError(f"{self.name}: a MOS part {self.finger[0]:g} um wide leaves part of the capm's "
+                            f"{self.length:g} um uncovered; make it at least {least_width / 1000:g} um wide")
+        # the contacts between fingers must fit the gap between two capms
+        least_length = max(tech.nm(self.width) + tech.CAPM_SPACE - FINGER_GAP[self.part],
+                           tech.nm(self.width) + 2 * MOS_OVER_CAPM)
+        if finger_length < least_length:
+            raise DrawError(f"{self.name}: a MOS part {self.finger[1]:g} um long puts its contacts under the capm; "
+                            f"lengthen L to at least {least_length / 1000:g} um")
 
     @property
     def model(self):
@@ -264,42 +290,36 @@ class Band:
     capm: int           # bottom of the capm
     strip: Box          # met1 strip, x to be set
     bottom: Box         # met2 strip, x to be set
+    via2: int           # centre of the via2 that join the bottom strip to the plate
     diffusion: int = 0  # bottom of the MOS part's diffusion
 
 
 def band(array, geometry):
-    """Where a row's parts sit, and the row pitch that the MIM's plate spacing and the MOS part need."""
+    """Where a row's parts sit: the MOS part's diffusion covers the capm and its gate pads lie above it."""
     length = tech.nm(array.length)
-    pitch = length + END_GAP
+    pitch = unit_pitch(array)[1]
     strip = Box(0, 0, 1, STRIP)
+    via = tech.CUT_RULES["via2"]
     if geometry is None:
         # near the top of the plate, clear of the end dummies' ties at the bottom
         capm = END_GAP // 2
-        middle = capm + length - tech.CUT_RULES["via2"]["size"] // 2
+        middle = capm + length - via["size"] // 2
         bottom = Box(0, middle - BOTTOM_STRIP // 2, 1, middle - BOTTOM_STRIP // 2 + BOTTOM_STRIP)
-        return Band(pitch, capm, strip, bottom)
+        return Band(pitch, capm, strip, bottom, middle)
+    above = geometry.bbox.y1 - geometry.diffusion.y1
+    if above > GATE_ABOVE[array.part] or geometry.diffusion.height != tech.nm(array.finger[0]):
+        raise DrawError(f"{array.name}: the generator's {array.model} is {geometry.diffusion.height} nm wide and "
+                        f"reaches {above} nm above it, where the row expects {tech.nm(array.finger[0])} nm "
+                        f"and {GATE_ABOVE[array.part]} nm")
     diffusion = STRIP + TAP_TO_DIFFUSION
+    capm = diffusion + tech.snap_down((geometry.diffusion.height - length) // 2)
     lift = diffusion - geometry.diffusion.y0
     pads = [box.moved(0, lift) for box in geometry.gates]
     middle = tech.snap_down((pads[0].y0 + pads[0].y1) // 2)
-    bottom = Box(0, middle - BOTTOM_STRIP // 2, 1, middle - BOTTOM_STRIP // 2 + BOTTOM_STRIP)
-    if array.part == "plvt":
-        needed = geometry.bbox.y1 + lift + WELL_TO_TAP
-    else:
-        needed = geometry.bbox.y1 + lift + POLY_TO_TAP
-    if needed > pitch:
-        # one grid step more, for the generator's rounding of the device's outline
-        most = (tech.nm(array.finger[0]) - (needed - pitch) - tech.GRID) / 1000
-        raise DrawError(f"{array.name}: a MOS part {array.finger[0]} um wide needs a row pitch of {needed} nm, "
-                        f"the unit's plates give {pitch} nm; make it at most {most:.3f} um wide")
-    # the plate must enclose the via2 over the bottom strip, from its centre out to the plate's edge
-    via = tech.CUT_RULES["via2"]
-    enclosure = via["size"] // 2 + via["above"][1]
-    lowest = middle + enclosure - tech.PLATE_OVER_CAPM - length
-    highest = middle - enclosure + tech.PLATE_OVER_CAPM
-    if lowest > highest:
-        raise DrawError(f"{array.name}: a plate of {length} nm cannot hold the bottom strip's via2")
-    return Band(pitch, min(max(END_GAP // 2, lowest), highest), strip, bottom, diffusion)
+    # the via2 sit just inside the plate's top edge, the gate pads' via1 above the capm, and the strip takes both
+    via2 = capm + length + tech.PLATE_OVER_CAPM - via["above"][1] - via["size"] // 2
+    bottom = Box(0, via2 - via["size"] // 2 - via["below"][0], 1, middle + BOTTOM_STRIP // 2)
+    return Band(pitch, capm, strip, bottom, via2, diffusion)
 
 
 def unit_cell(canvas, name, width, length, stacked=False):
@@ -369,8 +389,17 @@ class Drawn:
 
 
 def unit_pitch(array):
-    """A used unit's step along a row and from row to row, in nm."""
-    return tech.nm(array.width) + tech.CAPM_SPACE, tech.nm(array.length) + END_GAP
+    """A used unit's step along a row and from row to row, in nm.
+
+    Under a MOS part the step along a row is the part's finger pitch, and the step across rows holds its whole
+    diffusion, its gate pads and the next row's tap."""
+    width, length = tech.nm(array.width), tech.nm(array.length)
+    if array.finger is None:
+        return width + tech.CAPM_SPACE, length + END_GAP
+    finger_width, finger_length = (tech.nm(value) for value in array.finger)
+    clearance = WELL_TO_TAP if array.part == "plvt" else POLY_TO_TAP
+    row = STRIP + TAP_TO_DIFFUSION + finger_width + GATE_ABOVE[array.part] + clearance
+    return finger_length + FINGER_GAP[array.part], max(length + END_GAP, row)
 
 
 def choose_columns(array):
@@ -392,6 +421,7 @@ def draw(array, paths=None, geometries=None, name=None, columns=None):
         raise DrawError(f"cell {name} holds the schematic of {array.name}")
     width, length = tech.nm(array.width), tech.nm(array.length)
     pitch_x = unit_pitch(array)[0]
+    gap = pitch_x - width
     row_geometry = geometries[0] if geometries else None
     if (array.model is None) != (row_geometry is None):
         raise DrawError(f"{array.name}: the MOS part's geometry is {'missing' if row_geometry is None else 'extra'}")
@@ -401,6 +431,12 @@ def draw(array, paths=None, geometries=None, name=None, columns=None):
         raise DrawError(f"{array.name}: {columns} units a row do not keep every capacitor about the middle")
     if row_geometry is not None and len(row_geometry.gates) != (1 if array.per_unit else columns):
         raise DrawError(f"{array.name}: the row's MOS part has {len(row_geometry.gates)} fingers for {columns} units")
+    if row_geometry is not None:
+        contacts = row_geometry.contacts
+        step = contacts[-1].x0 - contacts[0].x0 if array.per_unit else contacts[1].x0 - contacts[0].x0
+        if step != pitch_x:
+            raise DrawError(f"{array.name}: the generator's {array.model} steps {step} nm from contact to contact, "
+                            f"the units {pitch_x} nm")
     used = order([count // columns for count in array.counts])
     nets = [(BODY, BODY, None)] + [(array.capacitors[index].top, array.capacitors[index].bottom, index)
                                    for index in used] + [(BODY, BODY, None)]
@@ -473,8 +509,7 @@ def draw(array, paths=None, geometries=None, name=None, columns=None):
             tie(canvas, x, outward, width, capm_y, top_plate, strip)
         # the bottom plate to its strip between units; the plate and the strip are the via's pads
         for column in range(columns - 1):
-            cut(canvas, "via2", positions[column + 1] + width + tech.CAPM_SPACE // 2,
-                (bottom_strip.y0 + bottom_strip.y1) // 2)
+            cut(canvas, "via2", positions[column + 1] + width + tech.snap_down(gap // 2), base + rows_band.via2)
         bands.append((index, strip, bottom_strip, base))
         if row_geometry is not None:
             mos_row(canvas, array, paths, placements, rows_band, base, strip)
@@ -496,7 +531,7 @@ def draw(array, paths=None, geometries=None, name=None, columns=None):
         if index is None:
             canvas.box("met2", Box(ring.tap.x0, bottom_strip.y0, ring.tap.x1, bottom_strip.y1))
             for x in ((ring.tap.x0 + ring.inner.x0) // 2, (ring.tap.x1 + ring.inner.x1) // 2):
-                canvas.via("met1", "met2", x, (bottom_strip.y0 + bottom_strip.y1) // 2)
+                canvas.via("met1", "met2", x, tech.snap_down((bottom_strip.y0 + bottom_strip.y1) // 2))
             continue
         trunk = trunks[index]
         reach = Box(min(trunk.x0, strip.x0), 0, max(trunk.x1, strip.x1), 1)
@@ -575,14 +610,16 @@ def bridge(canvas, layer, left, right, capm_y, plate):
 
 
 def diffusion_gaps(array, placements):
-    """Neighbouring devices' diffusions must keep difftap.3 apart; the refusal says how short L must be."""
+    """Neighbouring devices' diffusions keep difftap.3 apart unless two varactors share a contact; the refusal
+    says how short L must be."""
     shorter = 0
     for (_, left, left_shift), (_, right, right_shift) in zip(placements, placements[1:]):
+        if left.contacts[-1].moved(left_shift, 0) == right.contacts[0].moved(right_shift, 0):
+            continue
         gap = right.diffusion.x0 + right_shift - (left.diffusion.x1 + left_shift)
         if gap < tech.DIFFTAP_SPACE:
-            # each nm off L moves a device's diffusion end by half a nm a finger
-            fingers = len(left.gates) + len(right.gates)
-            shorter = max(shorter, tech.snap_up(-(-2 * (tech.DIFFTAP_SPACE - gap) // fingers)))
+            # each device is centred on its unit, so each nm of L takes a nm off the gap
+            shorter = max(shorter, tech.snap_up(tech.DIFFTAP_SPACE - gap))
     if shorter:
         raise DrawError(f"{array.name}: the MOS parts' diffusions come closer than {tech.DIFFTAP_SPACE} nm; "
                         f"shorten L to at most {(tech.nm(array.finger[1]) - shorter) / 1000:.3f} um")
@@ -598,8 +635,12 @@ def mos_row(canvas, array, paths, placements, rows_band, base, strip):
         for contact in contacts:
             canvas.box("met1", Box(contact.x0, strip.y1 - 10, contact.x1, contact.y0 + 10))
         if index in (0, len(placements) - 1):
-            # an end dummy's gate joins its other terminal
-            canvas.box("met1", Box(contacts[0].x0, min(box.y1 for box in contacts) - 10, contacts[-1].x1, pads[0].y1))
+            # an end dummy's gate joins its other terminal above the diffusion, clear of the capm, and each
+            # contact's metal rises to it in the gap
+            top = geometry.diffusion.y1 + lift
+            for contact in contacts:
+                canvas.box("met1", Box(contact.x0, contact.y1 - 10, contact.x1, top + 10))
+            canvas.box("met1", Box(contacts[0].x0, top, contacts[-1].x1, pads[0].y1))
             continue
         for pad in pads:
             canvas.via("met1", "met2", tech.snap_down((pad.x0 + pad.x1) // 2), tech.snap_down((pad.y0 + pad.y1) // 2),
