@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the pump's own table of the findings against the plan. For each finding it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. So far the project has built the layout library's device generation and its mirror, differential pair, switch, guard-ring and capacitor-array cells, with the C(V) tables of the arrays' MOS parts, and the first part of the pump's sizing (``doc/sizing.md``). Six benches run, the input pair's source voltage of finding M8 and the five capacitor arrays' capacitance. For every other finding the last column names what we still have to build.
+This is the pump's own table of the findings against the plan. For each finding it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. So far the project has built the layout library's device generation and its mirror, differential pair, switch, guard-ring and capacitor-array cells, with the C(V) tables of the arrays' MOS parts, and the first part of the pump's sizing (``doc/sizing.md``). Six benches run, the input pair's source voltage of finding M8 and the five capacitor arrays' capacitance, and a rule of our own checks capm.10, which signoff cannot see. For every other finding the last column names what we still have to build.
 
 Serious findings
 ----------------
@@ -202,3 +202,28 @@ These are items 1 to 4 of the Review of the changes, which one reviewer wrote af
      - serious
      - The stage's common-mode loop gain must be below one and its boosted rails need a start path from a symmetric state, or a start-up circuit must force the differential mode. The ring bench checks anti-phase, boosted outputs from a 0 V start in every corner.
      - Nothing yet. The ring, its model and its bench come with the sizing's second part and the ring's issue.
+
+Review of the capacitor floorplan
+---------------------------------
+
+These are items 1 and 2 of the Review of the capacitor floorplan. Item 1 and the minor findings belong to the capacitor tiles, which are not built yet.
+
+.. list-table:: Review of the capacitor floorplan
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - No load, VIN 0.6 V, tt. A phase on a stacked MIM's met3 plate couples 0.4 to 1.1 fF a 5 um unit into the VOUT gate of the MOS part below, and the drivers' unequal edges leave 0.5 to 1.4 mV on top of a 19.9 mV packet, which takes the ripple past its row.
+     - serious
+     - Met3 carries the low-swing net of each tile, the tile bench measures each plate's coupling to VOUT, and COUT is sized from a transient of a tile with unequal edges and a ripple margin.
+     - Nothing yet. The tiles, their benches and the coupling study come with the tile issue.
+   * - F2
+     - The periphery rules forbid a capm that straddles nwell, diff, tap, poly, li1 or met1 (capm.10). Signoff's KLayout deck and Magic's rules do not hold it, and the kit's KLayout deck has it only in its front-end section, which is off by default. The three arrays with a MOS part broke it and passed signoff: 81 diff, 81 li1 and 333 met1 edges inside the capms of ``caparray_nlvt_w10_l10_c49``, 36 to 264 edges of every listed layer in ``caparray_plvt_w5_l5_c8x8``, and 81 tap, 162 poly, 243 li1 and 459 met1 edges in ``caparray_varlvt_w10_l10_c49`` (``make rules`` at commit 7ec7e9a).
+     - serious
+     - The MOS part's poly and diffusion (and a varactor's tap and a pfet's n-well) cover each capm with 50 nm to spare, and every contact, li1 and met1 piece lies in the gaps between units. The pfet part widens from 3.96 to 5.1 um and the varactor lengthens from 9.6 to 10.16 um, with neighbouring varactors sharing their tap contact. The array generator refuses a part that cannot cover its capm and says what size would. A ``rule:capm.10`` row in ``signoff/pending`` says that signoff cannot see the rule.
+     - ``rules/capm.py``, run by ``make rules`` on every cell in CI, with its tests in ``tests/test_rule_capm.py``. ``tests/test_caparray.py`` draws each MOS part at its least and at a larger size and runs the rule on it. All 16 cells pass at commit 0686e00, and the three MOS arrays pass drc, lvs and pex in ``signoff run signoff/pump.toml``, the varactor's known licon.16 item aside. Their benches measure the capacitance again (README, Capacitor arrays).

@@ -9,9 +9,10 @@ So far the library has its device generation, drawing helpers, the mirror, the d
 On a fresh machine, from the repository's root:
 
     make
+    make rules
     make test
 
-`make` installs the Python packages that are missing into `build/venv`, netlists every schematic, draws every layout and runs `signoff run signoff/pump.toml`. `make test` runs the tests. CI runs both through `.ci/run`.
+`make` installs the Python packages that are missing into `build/venv`, netlists every schematic, draws every layout and runs `signoff run signoff/pump.toml`. `make rules` runs our own rule decks on the layouts, and `make test` runs the tests. CI runs all three through `.ci/run`.
 
 ## Tools
 
@@ -33,6 +34,7 @@ The Python packages the specification names (numpy, scipy, klayout and pytest) a
 1. `make netlist` netlists each schematic in `xschem/` into `build/netlist/CELL.spice`. xschem writes a real top-level `.subckt` only with `lvs_netlist` set, and it needs `$HOME/.xschem`.
 2. `make layout` runs `python3 -m pickup`. It reads each cell's sizes from its netlist, draws every device the cells need in one Magic process into `build/devices/`, places and wires them with klayout.db and writes `build/gds/CELL.gds`. Each cell must then pass our own drawing checks (5 nm grid, least metal area, port labels on metal, a closed guard ring on each body port) before signoff sees it.
 3. `signoff run signoff/pump.toml` judges DRC, LVS and extraction of every listed cell, and the specification's rows.
+4. `make rules` runs our own rule decks in `rules/` on every cell's GDS (see Rules below). CI runs it after `make`.
 
 Device sizes are written in one place, the schematic. A layout generator refuses a schematic that is not the cell its name says.
 
@@ -51,9 +53,9 @@ Device sizes are written in one place, the schematic. A layout generator refuses
 | `switch_tg_n_p_w1_l0p35_f2_i100` | transmission gate | nfet_01v8 and pfet_01v8, each 2 fingers of 1 um, L 0.35 um, 0.1 mA |
 | `guardring_ptap_w4_h4` | p-tap ring around a 4 um by 4 um box | none |
 | `guardring_ntap_w4_h4` | n-tap ring in an n-well around a 4 um by 4 um box | none |
-| `caparray_plvt_w5_l5_c8x8` | two capacitors 1:1, as a rectifier cell's flying capacitors | 8 units each of a 5 um by 5 um MIM over a pfet_01v8_lvt in inversion, W 3.96 um and L 5.55 um a unit |
+| `caparray_plvt_w5_l5_c8x8` | two capacitors 1:1, as a rectifier cell's flying capacitors | 8 units each of a 5 um by 5 um MIM over a pfet_01v8_lvt in inversion, W 5.1 um and L 5.55 um a unit |
 | `caparray_nlvt_w10_l10_c49` | one capacitor of about 50 pF, as COUT | 49 units of a 10 um by 10 um MIM over an nfet_01v8_lvt in inversion, W 10.19 um and L 10.55 um a unit |
-| `caparray_varlvt_w10_l10_c49` | the same with a varactor part | 49 units of a 10 um by 10 um MIM over a cap_var_lvt, W 10.18 um and L 9.6 um a unit |
+| `caparray_varlvt_w10_l10_c49` | the same with a varactor part | 49 units of a 10 um by 10 um MIM over a cap_var_lvt, W 10.18 um and L 10.16 um a unit |
 | `caparray_mim_w5_l5_c16` | one capacitor, MIM alone | 16 units of a 5 um by 5 um MIM |
 | `caparray_stack_w5_l5_c16` | one capacitor, two MIMs stacked | 16 units of a 5 um by 5 um cap_mim_m3_1 with a 4.72 um by 4.42 um cap_mim_m3_2 over each |
 | `pump` | the assembled pump | not drawn yet |
@@ -68,9 +70,9 @@ Each row's drains and tail run on metal2 rails below it and its gates on two met
 
 A switch is one row of fingers with source and drain contacts alternating, its gates on a metal1 bus and its source and drain on metal2 straps below the row. A strap is made as wide as the switch's current needs at 2.8 mA per um of metal width, and never narrower than a rail. A contact between two fingers carries two fingers' share through one via1, which may carry 0.29 mA, so a switch whose current needs more is refused and needs more fingers. Both limits are the kit's average-current figures at 90 C, stated once in `pickup/tech.py`, and we hold a switch's largest current to them, not its average. The transmission gate puts its PMOS, in its own n-tap ring, to the right of its NMOS in its p-tap ring, on the same two straps.
 
-A capacitor array is a grid of unit capacitors in rows. Each used row holds units of one capacitor, and the rows run as a palindrome (ABBA for two equal capacitors), so each capacitor's centroid is the array's centre in both directions. A full ring of dummy units surrounds the used ones. The dummy rows at the top and bottom have every plate on VSS, and the end dummy at each end of a used row has both plates tied to the row's top net. A unit is a capm over its row's met3 bottom plate, with via3 over the capm up to its met4 top plate. The used units of a row share one bottom plate, and met4 bridges as tall as the plates join their top plates. An optional MOS part under each unit sits in parallel, its gate tied to the bottom plate and its other terminal to the row's metal1 strip. That part is an nfet_01v8_lvt or a cap_var_lvt with its lower terminal on VSS, or a pfet_01v8_lvt in its row's own n-well with well, source and drain on the top net. A stacked unit has a cap_mim_m3_2 over its met4 instead, with its met5 top plate on the bottom net. No via3 may sit under a cap2m, so the capm's via3 run in one row along its lower edge, and the cap2m is 0.14 um inside the capm at the other three sides. The dummy units carry no cap2m. A row's met5 plates are bridged like its met4 plates, and a met5 strip takes them over the end dummy to their capacitor's trunk, where a via stack brings them down to the met2 trunk. No via2 may sit under a capm, so the bottom plate reaches a met2 strip along the row through one via2 in each gap between units. Every row's strips run its full length. They meet a metal1 trunk (top) and a met2 trunk (bottom) at their capacitor's side of the array, the first capacitor's at the left and the second's at the right. Both trunks span all used rows, so every unit has the same wiring and each capacitor the same length of strip and trunk. A p-tap guard ring on VSS encloses the array.
+A capacitor array is a grid of unit capacitors in rows. Each used row holds units of one capacitor, and the rows run as a palindrome (ABBA for two equal capacitors), so each capacitor's centroid is the array's centre in both directions. A full ring of dummy units surrounds the used ones. The dummy rows at the top and bottom have every plate on VSS, and the end dummy at each end of a used row has both plates tied to the row's top net. A unit is a capm over its row's met3 bottom plate, with via3 over the capm up to its met4 top plate. The used units of a row share one bottom plate, and met4 bridges as tall as the plates join their top plates. An optional MOS part under each unit sits in parallel, its gate tied to the bottom plate and its other terminal to the row's metal1 strip. That part is an nfet_01v8_lvt or a cap_var_lvt with its lower terminal on VSS, or a pfet_01v8_lvt in its row's own n-well with well, source and drain on the top net. Its poly and diffusion (a varactor's tap, and a pfet's n-well) cover each capm with at least 50 nm to spare on every side, so that no edge of theirs lies under a capm (capm.10). A transistor part is one finger a unit, and the contact between two fingers lies in the gap between two capms, so the unit pitch along a row is the finger's L plus 0.29 um. Neighbouring varactors share one tap contact in that gap, which makes the pitch L plus 0.68 um. The row's tap strip lies below the capm and the gate pads above it, and the row pitch holds the whole diffusion, the gate pads and the next row's tap (for a pfet also the 1.27 um between two rows' n-wells). A stacked unit has a cap_mim_m3_2 over its met4 instead, with its met5 top plate on the bottom net. No via3 may sit under a cap2m, so the capm's via3 run in one row along its lower edge, and the cap2m is 0.14 um inside the capm at the other three sides. The dummy units carry no cap2m. A row's met5 plates are bridged like its met4 plates, and a met5 strip takes them over the end dummy to their capacitor's trunk, where a via stack brings them down to the met2 trunk. No via2 may sit under a capm, so the bottom plate reaches a met2 strip along the row through one via2 in each gap between units. Every row's strips run its full length. They meet a metal1 trunk (top) and a met2 trunk (bottom) at their capacitor's side of the array, the first capacitor's at the left and the second's at the right. Both trunks span all used rows, so every unit has the same wiring and each capacitor the same length of strip and trunk. A p-tap guard ring on VSS encloses the array.
 
-The generator takes the row width nearest a square outline among those that keep every capacitor in whole rows about the middle. It refuses counts with no such width (two capacitors whose row counts are both odd, for example), more than two capacitors, and a MOS part too wide or too long for its unit, and says what size would fit. It also refuses a MOS part whose n-well or diffusion would sit on a net that the schematic marks as going below ground. A schematic marks those nets in a code block with the comment `* below_ground NET ...`, which xschem writes into the netlist. Gates and MIM plates may sit on such a net, so a flying capacitor's pfet takes the phase on its gate.
+The generator takes the row width nearest a square outline among those that keep every capacitor in whole rows about the middle. It refuses counts with no such width (two capacitors whose row counts are both odd, for example) and more than two capacitors. It refuses a MOS part that cannot cover its capm, narrower than the capm's length plus 0.1 um or shorter than its width plus 0.55 um (0.16 um for a varactor), and one so long that its diffusion comes within 0.27 um of the end dummy's, and says what size would fit. L goes in steps of 10 nm, because the generator rounds a finger's contacts to that step. It also refuses a MOS part whose n-well or diffusion would sit on a net that the schematic marks as going below ground. A schematic marks those nets in a code block with the comment `* below_ground NET ...`, which xschem writes into the netlist. Gates and MIM plates may sit on such a net, so a flying capacitor's pfet takes the phase on its gate.
 
 ## Capacitor arrays
 
@@ -78,25 +80,42 @@ Five benches run an AC analysis at 1 MHz on the extracted arrays, each at the bi
 
 | Cell | Unit | Capacitance at tt, ss_cold, ff_hot | Drawn area | Density over drawn area, tt | Density over the units' pitch, tt |
 |---|---|---|---|---|---|
-| `caparray_nlvt_w10_l10_c49` | MIM over nfet | 50.7, 49.6, 52.0 pF | 10,567 um2 | 4.80 fF/um2 | 8.32 fF/um2 |
-| `caparray_varlvt_w10_l10_c49` | MIM over varactor | 50.1, 46.4, 53.7 pF | 10,540 um2 | 4.76 fF/um2 | 8.22 fF/um2 |
-| `caparray_plvt_w5_l5_c8x8` | MIM over pfet | 1.762, 1.651, 1.847 pF each | 1,572 um2 | 2.24 fF/um2 | 5.82 fF/um2 |
+| `caparray_nlvt_w10_l10_c49` | MIM over nfet | 50.8, 49.6, 52.0 pF | 10,567 um2 | 4.80 fF/um2 | 8.32 fF/um2 |
+| `caparray_varlvt_w10_l10_c49` | MIM over varactor | 52.4, 48.5, 56.1 pF | 10,598 um2 | 4.94 fF/um2 | 8.59 fF/um2 |
+| `caparray_plvt_w5_l5_c8x8` | MIM over pfet | 2.136, 2.009, 2.227 pF each | 1,808 um2 | 2.36 fF/um2 | 6.01 fF/um2 |
 | `caparray_mim_w5_l5_c16` | MIM alone | 0.903, 0.782, 1.036 pF | 1,510 um2 | 0.60 fF/um2 | 1.49 fF/um2 |
 | `caparray_stack_w5_l5_c16` | two MIMs stacked | 1.658, 1.434, 1.905 pF | 1,574 um2 | 1.05 fF/um2 | 2.74 fF/um2 |
 
-These figures come from `signoff run signoff/pump.toml` on the extracted cells at this commit. At these sizes the ring, the dummies and the trunks take 42% of the nfet array and 60% of the MIM-only one, so the sizing code must size from the drawn densities, not from the devices' own. The nfet array holds its capacitance better at ss_cold than the varactor array, so COUT takes the nfet.
+These figures come from `signoff run signoff/pump.toml` on the extracted cells at commit 0686e00. At these sizes the ring, the dummies and the trunks take 42% of the nfet array and 60% of the MIM-only one, so the sizing code must size from the drawn densities, not from the devices' own. The nfet array holds its capacitance better at ss_cold than the varactor array, so COUT takes the nfet.
 
-At tt the flying pair's two capacitors differ by 0.14%. The outer capacitor of an ABBA pair lies next to the dummy rows on VSS, so its plates see more capacitance to VSS than the inner one's: 52.2 fF against 42.8 fF from X, and 13.1 fF against 7.0 fF from the phase. The X figures leave out the n-well's junction to the substrate, because neither the kit's models nor Magic's extraction carry a well diode. With 0 V across it, the delivering half of the cycle, a flying capacitor falls to 0.846 pF. The MIM-only array has 30.5 fF to VSS from its top plate and 21.6 fF from its bottom plate, the stacked one 30.2 fF and 26.1 fF.
+Before the redraw for capm.10 the three MOS parts ran under their capms' edges. The same run at commit 7ec7e9a gave these densities at tt, and the redraw changed them as follows.
+
+| Unit | Before, drawn area | After, drawn area | Before, units' pitch | After, units' pitch | What changed |
+|---|---|---|---|---|---|
+| MIM over nfet | 4.80 fF/um2 | 4.80 fF/um2 | 8.32 fF/um2 | 8.32 fF/um2 | the part moved up 0.395 um, same W, L and pitch |
+| MIM over varactor | 4.76 fF/um2 | 4.94 fF/um2 | 8.22 fF/um2 | 8.59 fF/um2 | L from 9.6 to 10.16 um, shared tap contacts |
+| MIM over pfet | 2.24 fF/um2 | 2.36 fF/um2 | 5.82 fF/um2 | 6.01 fF/um2 | W from 3.96 to 5.1 um, row pitch from 6.48 to 7.615 um |
+| MIM alone, two MIMs stacked | unchanged | | | | no MOS part |
+
+The pfet array gains 5.4% over its drawn area and 3.2% over the units' pitch, because its wider part holds 21% more capacitance a unit in a pitch 17.5% taller. The design point takes no pfet part, and the nfet unit that COUT uses changed by 0.04%, so the design point's area in `design/pump.toml` does not move. `design/arrays.toml` holds the new figures, and the design point was not searched again.
+
+At tt the flying pair's two capacitors differ by 0.10%. The outer capacitor of an ABBA pair lies next to the dummy rows on VSS, so its plates see more capacitance to VSS than the inner one's: 58.5 fF against 51.1 fF from X, and 11.9 fF against 6.9 fF from the phase. The X figures leave out the n-well's junction to the substrate, because neither the kit's models nor Magic's extraction carry a well diode. With 0 V across it, the delivering half of the cycle, a flying capacitor falls to 0.958 pF. The MIM-only array has 30.5 fF to VSS from its top plate and 21.6 fF from its bottom plate, the stacked one 30.2 fF and 26.1 fF.
 
 With 5 um units the stack gives 1.84 times the MIM alone in 4% more drawn area, not twice, because its cap2m is smaller than its capm by the via3 row and the cap2m's enclosure. Over the units' pitch it gives 2.74 fF/um2, where the plan's area budget counted 4.12 fF/um2 of footprint.
 
-Each array's measured capacitance is also compared with a hand figure, the used units' capm area at 2.06 fF/um2 plus their gate area at 7.37 fF/um2 (nfet) or 8.15 fF/um2 (varactor), or their cap2m area at 2.06 fF/um2 (stack). The transistor, varactor and capm densities come from the charge-timing probe of the plan at tt and 27 C, which gives none for the pfet, and the cap2m's from `benches/mim_stack_density.sp`. The measured over hand ratio is 1.037 for the nfet array, 1.020 for the varactor array, 1.096 for the MIM-only one and 1.097 for the stack, whose wiring adds most of their 10%.
+Each array's measured capacitance is also compared with a hand figure, the used units' capm area at 2.06 fF/um2 plus their gate area at 7.37 fF/um2 (nfet) or 8.15 fF/um2 (varactor), or their cap2m area at 2.06 fF/um2 (stack). The transistor, varactor and capm densities come from the charge-timing probe of the plan at tt and 27 C, which gives none for the pfet, and the cap2m's from `benches/mim_stack_density.sp`. The measured over hand ratio is 1.038 for the nfet array, 1.020 for the varactor array, 1.096 for the MIM-only one and 1.097 for the stack, whose wiring adds most of their 10%.
 
 The rows `output_cap`, `output_cap_var` (at least 35 pF, the least COUT for 20 mV of ripple), `output_cap_hand`, `output_cap_var_hand`, `mim_array_hand`, `mim_stack_hand` (0.85 to 1.15 at tt), `flying_pair_match` (at most 0.5%), `mim_array` and `mim_stack` in `signoff/library.toml` are the project's own and not in the locked specification.
 
 The fault `open_cap_plate` (`tests/faults/open_cap_plate.patch`) drops both met4 bridges of the first used unit of the first used row, which leaves that unit's top plate open. Signoff's faults check applies it to a copy, remakes the layouts and requires the LVS of `caparray_nlvt_w10_l10_c49` to fail. It does, with one cap_mim_m3_1 more in the layout and a net that holds a single top plate.
 
 Magic's full rules flag every varactor's channel as a tap without a contact (licon.16). The kit generator's own varactor fails the same way when drawn alone with its default parameters, and KLayout's deck passes the cell, so the item stands open under a 'tool:' row in `signoff/pending`.
+
+## Rules
+
+The periphery rules forbid a capm that straddles nwell, diff, tap, poly, li1 or met1 (capm.10). The kit's KLayout deck holds the rule only in its front-end section, which is off by default, and neither the deck that signoff runs nor Magic's rules hold it, so signoff cannot see it. `rules/capm.py` checks it as the kit's deck states it: no edge of those six layers may lie inside a capm, so a layer under a capm either covers it completely or is absent. It reads each GDS with klayout.db, flattens the top cell, prints each cell's result with the layer and place of every edge it finds, and fails on a missing or unreadable file. `make rules` runs it on the GDS of every cell that has a schematic, and a `rule:capm.10` row in `signoff/pending` says that it stands in for signoff.
+
+Run on the arrays before the redraw (commit 7ec7e9a), it found 81 diff, 81 li1 and 333 met1 edges inside the capms of `caparray_nlvt_w10_l10_c49`, 36 to 264 edges of every listed layer in `caparray_plvt_w5_l5_c8x8`, and 81 tap, 162 poly, 243 li1 and 459 met1 edges in `caparray_varlvt_w10_l10_c49`. At commit 0686e00 all 16 cells pass, five of them with capms.
 
 ## C(V) tables
 
@@ -150,6 +169,7 @@ These figures come from `signoff run signoff/pump.toml` on the extracted cells. 
 | `design/` | the sizing's generated inputs and design point: `arrays.toml`, `margin.toml` and `pump.toml` |
 | `xschem/` | one schematic per cell |
 | `signoff/` | configurations, the locked limits and `pending` |
+| `rules/` | our own rule decks, run by `make rules`: `capm.py` for capm.10 |
 | `benches/` | ngspice decks; `mim_stack_density.sp` measures the MIM alone and stacked, `diffpair_tail.sp` the input pairs' source voltage, the five `*_ac.sp` decks the capacitor arrays, and `capacitor_density.py` their densities |
 | `tests/` | pytest, with our own inputs in `tests/cases/` and the faults' patches in `tests/faults/` |
 | `doc/` | `design_review.rst`, the project's table of the design review, and `sizing.md`, the rectifier's sizing |

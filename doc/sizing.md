@@ -86,6 +86,8 @@ With one of the four flying capacitors halved, the model gives 1.011 V at the wo
 
 Each generated file says so in its first line, with the commit it was made at.
 
+The design point was searched on `design/arrays.toml` as made at commit 57077ae. We made that file again at commit 0686e00, after the MOS parts were redrawn for capm.10, and did not search again. Of what the point reads, the MIM over pfet kind changed (21% more capacitance a unit in a row pitch 17.5% taller), which the point does not use, and the nfet unit of COUT changed by 0.04%.
+
 ## The model
 
 ### Device tables
