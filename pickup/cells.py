@@ -65,7 +65,7 @@ def recipe(cell, netlists):
 
         rows = sum(array.counts) // columns + 2
         tops = sorted({capacitor.top for capacitor in array.capacitors} - {caparray.BODY}) if array.part == "plvt" else []
-        # a row's tap strip, and the varactors' n-tap: one piece under the used units, who share their contacts,
+        # a row's tap strip, and the varactors' n-tap: one piece under the used units, which share their contacts,
         # and one under each end dummy
         strips = rows * (1 + (3 if array.per_unit else 0)) if devices else 0
         return Recipe(cell, subcircuit.ports, [caparray.BODY] + tops, devices, draw, rings=1, strips=strips)

@@ -618,8 +618,9 @@ def diffusion_gaps(array, placements):
             continue
         gap = right.diffusion.x0 + right_shift - (left.diffusion.x1 + left_shift)
         if gap < tech.DIFFTAP_SPACE:
-            # each device is centred on its unit, so each nm of L takes a nm off the gap
-            shorter = max(shorter, tech.snap_up(tech.DIFFTAP_SPACE - gap))
+            # each device is centred on its unit, so each nm of L takes a nm off the gap; L goes in 10 nm steps
+            step = 2 * tech.GRID
+            shorter = max(shorter, -(-(tech.DIFFTAP_SPACE - gap) // step) * step)
     if shorter:
         raise DrawError(f"{array.name}: the MOS parts' diffusions come closer than {tech.DIFFTAP_SPACE} nm; "
                         f"shorten L to at most {(tech.nm(array.finger[1]) - shorter) / 1000:.3f} um")
