@@ -139,9 +139,9 @@ class Array:
         if finger_width < least_width:
             raise DrawError(f"{self.name}: a MOS part {self.finger[0]:g} um wide leaves part of the capm's "
                             f"{self.length:g} um uncovered; make it at least {least_width / 1000:g} um wide")
-        # the contacts between fingers must fit the gap between two capms
-        least_length = max(tech.nm(self.width) + tech.CAPM_SPACE - FINGER_GAP[self.part],
-                           tech.nm(self.width) + 2 * MOS_OVER_CAPM)
+        # the contacts between fingers must fit the gap between two capms, which also takes the poly at least
+        # 80 nm past each capm edge
+        least_length = tech.nm(self.width) + tech.CAPM_SPACE - FINGER_GAP[self.part]
         if finger_length < least_length:
             raise DrawError(f"{self.name}: a MOS part {self.finger[1]:g} um long puts its contacts under the capm; "
                             f"lengthen L to at least {least_length / 1000:g} um")
