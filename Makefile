@@ -2,6 +2,9 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+# drawn only as schematics until the ring's layout exists
+SCHEMATIC_ONLY := ring ring_stage
+LAID_OUT := $(filter-out $(SCHEMATIC_ONLY),$(CELLS))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard pickup/*.py pickup/*/*.py)
 
@@ -39,7 +42,7 @@ signoff: layout
 
 # our own rule decks, on every cell that make layout wrote; a cell without its GDS fails
 rules: install
-	$(PY) rules/capm.py $(CELLS:%=build/gds/%.gds)
+	$(PY) rules/capm.py $(LAID_OUT:%=build/gds/%.gds)
 
 test: install netlist
 	$(PY) -m pytest -q -rxX

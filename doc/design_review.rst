@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the pump's own table of the findings against the plan. For each finding it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. So far the project has built the layout library's device generation and its mirror, differential pair, switch, guard-ring and capacitor-array cells, with the C(V) tables of the arrays' MOS parts, and the first part of the pump's sizing (``doc/sizing.md``). Six benches run, the input pair's source voltage of finding M8 and the five capacitor arrays' capacitance, and a rule of our own checks capm.10, which signoff cannot see. For every other finding the last column names what we still have to build.
+This is the pump's own table of the findings against the plan. For each finding it gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. So far the project has built the layout library's device generation and its mirror, differential pair, switch, guard-ring and capacitor-array cells, with the C(V) tables of the arrays' MOS parts, the first part of the pump's sizing (``doc/sizing.md``), and the ring's stage at schematic level (``doc/ring.md``). Seven benches run, the input pair's source voltage of finding M8 and the five capacitor arrays' capacitance and the ring with the rectifier as its load, and a rule of our own checks capm.10, which signoff cannot see. For every other finding the last column names what we still have to build.
 
 Serious findings
 ----------------
@@ -201,7 +201,7 @@ These are items 1 to 4 of the Review of the changes, which one reviewer wrote af
      - A ring of four differential bootstrapped stages with the last crossed, ramped from 0 V at tt, 27 C and VIN 0.5 V, settles with each stage's two outputs equal and never oscillates, because the common-mode loop of an even crossed ring has an even number of inversions.
      - serious
      - The stage's common-mode loop gain must be below one and its boosted rails need a start path from a symmetric state, or a start-up circuit must force the differential mode. The ring bench checks anti-phase, boosted outputs from a 0 V start in every corner.
-     - Nothing yet. The ring, its model and its bench come with the sizing's second part and the ring's issue.
+     - The ring bench (``benches/ring.sp``, ``python -m pickup.ring.bench``) checks from a 0 V start in every corner that each stage's outputs are in anti-phase and boosted. The chosen stage's outputs form a latch, so they cannot rest equal once its rails exist, and it runs in anti-phase at tt, ss_hot and ff_cold from 0.45 V. It does not start at ss or tt and -20 C, and its low side never boosts (S4 below, ``doc/ring.md``).
 
 Review of the capacitor floorplan
 ---------------------------------
@@ -226,4 +226,39 @@ These are items 1 and 2 of the Review of the capacitor floorplan. Item 1 and the
      - The periphery rules forbid a capm that straddles nwell, diff, tap, poly, li1 or met1 (capm.10). Signoff's KLayout deck and Magic's rules do not hold it, and the kit's KLayout deck has it only in its front-end section, which is off by default. The three arrays with a MOS part broke it and passed signoff: 81 diff, 81 li1 and 333 met1 edges inside the capms of ``caparray_nlvt_w10_l10_c49``, 36 to 264 edges of every listed layer in ``caparray_plvt_w5_l5_c8x8``, and 81 tap, 162 poly, 243 li1 and 459 met1 edges in ``caparray_varlvt_w10_l10_c49`` (``make rules`` at commit 7ec7e9a).
      - serious
      - The MOS part's poly and diffusion (and a varactor's tap and a pfet's n-well) cover each capm with 50 nm to spare, and every contact, li1 and met1 piece lies in the gaps between units. The pfet part widens from 3.96 to 5.1 um and the varactor lengthens from 9.6 to 10.16 um, with neighbouring varactors sharing their tap contact. The array generator refuses a part that cannot cover its capm and says what size would. A ``rule:capm.10`` row in ``signoff/pending`` says that signoff cannot see the rule.
-     - ``rules/capm.py``, run by ``make rules`` on every cell in CI, with its tests in ``tests/test_rule_capm.py``. ``tests/test_caparray.py`` draws each MOS part at its least and at a larger size and runs the rule on it. All 16 cells pass at commit 0686e00, and the three MOS arrays pass drc, lvs and pex in ``signoff run signoff/pump.toml``, the varactor's known licon.16 item aside. Their benches measure the capacitance again (README, Capacitor arrays).
+     - ``rules/capm.py``, run by ``make rules`` on every laid-out cell in CI, with its tests in ``tests/test_rule_capm.py``. ``tests/test_caparray.py`` draws each MOS part at its least and at a larger size and runs the rule on it. All 16 cells pass at commit 0686e00, and the three MOS arrays pass drc, lvs and pex in ``signoff run signoff/pump.toml``, the varactor's known licon.16 item aside. Their benches measure the capacitance again (README, Capacitor arrays).
+
+Review of the ring stage change
+-------------------------------
+
+These are items 1 to 3 of the Review of the ring stage change, and S4, which we found while drawing the stage. The minor finding on the count of bootstrap capacitors is met in the schematic, which has one for H and one for L in each half, eight in the ring.
+
+.. list-table:: Review of the ring stage change
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ss, -20 C, VIN 0.45 V, 5 uA and 2 MHz the stage's swing under the rectifier's packet is 0.78 to 0.91 V, where the sizing's phase model gives 1.04 to 1.12 V. On that swing the output switch's coupled gate gets 0.66 to 0.76 V of drive, and a pfet_01v8 passes at most 1.4 nA/um against the 280 nA/um the packet needs.
+     - serious
+     - The whole search runs again on the stage's measured model.
+     - Not yet. The stage does not start at ss, -20 C (S4), so there is no measured swing to model at that corner. At tt, 0.45 V it swings from 0.16 to 0.53 V with the rectifier as its load (``doc/ring_bench.md``), well under the model's swing.
+   * - S2
+     - Pull-downs fifteen times wider put about 1.3 pF of gate on each phase. At 0.5 V and 5 uA the ring then draws 8.5 to 23 uA and efficiency falls to 21 to 29%, and at no load, ff, 85 C and 0.6 V the input current reaches 2.6 to 2.7 uA.
+     - serious
+     - The start has a path of its own that puts no gate on the phases and is off once the rails are boosted, and the main devices are sized for the boosted drive.
+     - The chosen stage keeps its core pull-down at 10 um. Its start devices are diode-connected pfets on the rails, with no gate on a phase, and they are off once H stays above VIN and L below VSS. They do not start the ring at ss, -20 C (S4). The ring's current from VIN is in ``doc/ring_bench.md`` for every corner.
+   * - S3
+     - At ss and -20 C a pfet_01v8 passes 0.64 pA/um at 0.45 V of drive, so a regular-threshold pull-up moves a core node's 3.2 pC in 1 to 5 ms an edge.
+     - serious
+     - The option is struck from the plan.
+     - No regular-threshold device is in the stage. The VDL pull-down is a stack of nfet_01v8, but it only holds VDL, not a core node.
+   * - S4
+     - At ss, -20 C and VIN 0.45 V, from a 0 V start with the rectifier as its load, none of the eleven stages in ``doc/ring.md`` starts. Before the rails are boosted the core nodes, rails and phases settle a few tenths of a volt above VSS, where the output latch's rails lie within 0.07 V of each other and the latch has no gain. A start device on the low rail moves the ring off that point but it then holds a static state or runs unboosted with 40 to 50 us between transitions. At tt, -20 C the chosen stage rests as well, and where it runs at 0.45 V its low level stays at 0.15 to 0.17 V above VSS, because its low rail's pfet precharge is gated by a phase that falls no lower.
+     - serious
+     - Not fixed. A stage that starts needs a pull-down on its core nodes that does not rest on VIN of gate drive on an nfet_01v8_lvt and is released once the rails are boosted. A forward-biased p-well gives 17 times the current at ss, -20 C but passes 15.7 uA into the p-well at ff, 85 C and 0.6 V, and a native nfet_03v3_nvt is outside the plan's four transistors. Either changes the stage beyond the plan, and a changed stage has a review of its own before it is built.
+     - The ring bench and ``tests/test_ring_bench.py``, whose start at ss, -20 C and 0.45 V is a listed miss. ``signoff/pending`` carries the failed start in the output row's line with attempt 3's 0.56 MHz unboosted oscillation as the best figure reached.

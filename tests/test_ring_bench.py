@@ -1,0 +1,123 @@
+import math
+import re
+import tomllib
+
+import pytest
+
+from pickup.ring import bench, measure
+from pickup.sizing import spice
+
+CORNERS = bench.corners()
+
+
+def test_reads_the_seven_corners():
+    assert CORNERS["ss_cold"] == ("ss", -20.0)
+    assert CORNERS["ff_hot"] == ("ff", 85.0)
+    assert len(CORNERS) == 7
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "lists no corners"),
+    ("[[corner]]\nname = \"tt\"\ntemp = 27\n", "a corner without 'process'"),
+    ("[[corner]\nname = \"tt\"\n", "Expected"),
+])
+def test_refuses_a_corner_file_that_is_garbled_or_empty(tmp_path, text, reason):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match=reason):
+        bench.corners(path)
+
+
+def test_refuses_a_missing_corner_file(tmp_path):
+    with pytest.raises(bench.BenchError, match="No such file"):
+        bench.corners(tmp_path / "none.toml")
+
+
+def test_deck_takes_the_design_point_at_the_corners_process():
+    point = tomllib.loads(bench.POINT.read_text())
+    text = bench.deck(bench.Run("ss_cold", 0.45, 100e-9, 120e-6), *CORNERS["ss_cold"])
+    assert "@" not in text.replace("$PDK_ROOT", "")
+    assert ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss\n" in text
+    assert ".temp -20\n" in text
+    assert f".param cbootstrap={spice.text(point['farads']['ss_-20']['bootstrap'])}\n" in text
+    assert f"C_flying phase node {spice.text(point['farads']['ss_-20']['flying'])}\n" in text
+    assert "sky130_fd_pr__nfet_01v8_lvt w=16 nf=8" in text
+    assert "sky130_fd_pr__pfet_01v8 w=10 nf=5" in text
+    assert "Vin vin 0 pwl(0 0 1e-07 0.45)" in text
+    assert "tran 2e-09 0.00012 0 2e-09" in text
+
+
+def test_deck_takes_the_cold_and_hot_corners_from_their_process():
+    cold = bench.deck(bench.Run("tt_cold", 0.5, 100e-9, 60e-6), *CORNERS["tt_cold"])
+    hot = bench.deck(bench.Run("tt_hot", 0.5, 100e-9, 60e-6), *CORNERS["tt_hot"])
+    assert re.findall(r"\.param cbootstrap=\S+", cold) == re.findall(r"\.param cbootstrap=\S+", hot)
+    assert ".temp -20\n" in cold and ".temp 85\n" in hot
+
+
+def test_refuses_an_unknown_process():
+    with pytest.raises(bench.BenchError, match="process 'nokit'"):
+        bench.deck(bench.Run("tt", 0.45, 100e-9, 60e-6), "nokit", 27.0)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("stages = 2", "stages = 4", "4 stages"),
+    ('gating = "coupled"', 'gating = "cross"', "cross gating"),
+    ('output_device = "pfet_01v8_l0p35"', 'output_device = "pfet_01v8_lvt_l0p5"', "one length"),
+])
+def test_refuses_a_design_point_the_bench_cannot_draw(tmp_path, old, new, reason):
+    text = bench.POINT.read_text()
+    assert old in text
+    path = tmp_path / "pump.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(bench.BenchError, match=reason):
+        bench.deck(bench.Run("tt", 0.45, 100e-9, 60e-6), "tt", 27.0, point=path)
+
+
+@pytest.mark.parametrize("output, reason", [
+    ("ngspice done\n", "no single"),
+    ("figure vdl_current 1e-9\nfigure vdl_current 2e-9\n", "no single"),
+    ("figure vdl_current\n", "no single"),
+    ("figure vdl_current 1.0.2\n", "not a number"),
+])
+def test_refuses_a_missing_or_garbled_current_line(output, reason):
+    with pytest.raises(bench.BenchError, match=reason):
+        bench.vdl_current(output, "run")
+
+
+def test_reads_the_current_line():
+    assert bench.vdl_current("x\nfigure vdl_current -1.5e-09\n", "run") == -1.5e-9
+
+
+def test_plans_every_corner_input_and_the_stretch_start():
+    runs = bench.plan(CORNERS)
+    assert len(runs) == 7 * 4 + 2 + 1
+    assert bench.Run("ss_cold", 0.4, bench.SLOW_RAMP, bench.START_STOP[bench.SLOW_RAMP]) in runs
+    assert bench.Run("ff_hot", 0.6, bench.FAST_RAMP, bench.SPEED_STOP, vdl=0.8) in runs
+    assert len(bench.plan(CORNERS, starts_only=True)) == 7
+
+
+def test_measured_current_and_levels_agree_with_ngspice(tmp_path):
+    # a second computation of the bench's figures: ngspice's own measures over the same window
+    run = bench.Run("tt", 0.45, 100e-9, 24e-6)
+    settle = run.stop - bench.WINDOW
+    text = bench.deck(run, *CORNERS["tt"])
+    checks = (f"meas tran check_current avg i(vin) from={settle:g}\necho figure check_current $&check_current\n"
+              f"meas tran check_high max v(p1) from={settle:g}\necho figure check_high $&check_high\n"
+              f"meas tran check_low min v(n2) from={settle:g}\necho figure check_low $&check_low\n")
+    path = tmp_path / "ring.sp"
+    path.write_text(text.replace("write ring.raw", checks + "write ring.raw"))
+    output = spice.ngspice(path, "on the cross-check")
+    printed = dict(line.split()[1:] for line in output.splitlines() if line.startswith("figure check_"))
+    found = measure.figures(measure.read(tmp_path / "ring.raw"), run.vin, settle)
+    assert found["current"] == pytest.approx(-float(printed["check_current"]), rel=0.01)
+    assert found["high_p1"] == pytest.approx(float(printed["check_high"]), abs=1e-4)
+    assert found["low_n2"] == pytest.approx(float(printed["check_low"]), abs=1e-4)
+
+
+@pytest.mark.xfail(strict=True, reason="miss:ring:start_ss_cold in signoff/pending: the ring rests at ss, -20 C, 0.45 V")
+def test_ring_starts_at_ss_cold(tmp_path):
+    run = bench.Run("ss_cold", 0.45, bench.FAST_RAMP, 60e-6)
+    found, checks = bench.simulate(run, CORNERS, tmp_path)
+    failed = [name for name, _, _, passed in checks if not passed]
+    assert not failed, f"{failed}; start {found['start']} s, frequency {found['frequency']:g} Hz"
+    assert math.isfinite(found["start"])

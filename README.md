@@ -2,7 +2,7 @@
 
 Pickup is a regulated switched-capacitor charge pump on SKY130 and the Python library of layout primitives it is drawn with. The pump takes 0.45 V to 0.6 V from a harvester and gives a regulated 1.0 V at up to 5 uA, with area pushed hardest. The library draws current mirrors, differential pairs, switch cells, common-centroid capacitor arrays with dummies and guard rings, and the pump will be built only from those.
 
-So far the library has its device generation, drawing helpers, the mirror, the differential pair, the switches, the guard ring and the capacitor array, with committed C(V) tables of the array's MOS parts. The first part of the pump's sizing chooses the rectifier's sizes before anything is drawn (`doc/sizing.md`). Everything else stands in `signoff/pending`.
+So far the library has its device generation, drawing helpers, the mirror, the differential pair, the switches, the guard ring and the capacitor array, with committed C(V) tables of the array's MOS parts. The first part of the pump's sizing chooses the rectifier's sizes before anything is drawn (`doc/sizing.md`). The ring's stage exists at schematic level with its bench, and it does not start at ss, -20 C (`doc/ring.md`). Everything else stands in `signoff/pending`.
 
 ## Set-up
 
@@ -34,7 +34,7 @@ The Python packages the specification names (numpy, scipy, klayout and pytest) a
 1. `make netlist` netlists each schematic in `xschem/` into `build/netlist/CELL.spice`. xschem writes a real top-level `.subckt` only with `lvs_netlist` set, and it needs `$HOME/.xschem`.
 2. `make layout` runs `python3 -m pickup`. It reads each cell's sizes from its netlist, draws every device the cells need in one Magic process into `build/devices/`, places and wires them with klayout.db and writes `build/gds/CELL.gds`. Each cell must then pass our own drawing checks (5 nm grid, least metal area, port labels on metal, a closed guard ring on each body port) before signoff sees it.
 3. `signoff run signoff/pump.toml` judges DRC, LVS and extraction of every listed cell, and the specification's rows.
-4. `make rules` runs our own rule decks in `rules/` on every cell's GDS (see Rules below). CI runs it after `make`.
+4. `make rules` runs our own rule decks in `rules/` on every laid-out cell's GDS (see Rules below). CI runs it after `make`.
 
 Device sizes are written in one place, the schematic. A layout generator refuses a schematic that is not the cell its name says.
 
@@ -113,7 +113,7 @@ Magic's full rules flag every varactor's channel as a tap without a contact (lic
 
 ## Rules
 
-The periphery rules forbid a capm that straddles nwell, diff, tap, poly, li1 or met1 (capm.10). The kit's KLayout deck holds the rule only in its front-end section, which is off by default, and neither the deck that signoff runs nor Magic's rules hold it, so signoff cannot see it. `rules/capm.py` checks it as the kit's deck states it: no edge of those six layers may lie inside a capm, so a layer under a capm either covers it completely or is absent. It reads each GDS with klayout.db, flattens the top cell, prints each cell's result with the layer and place of every edge it finds, and fails on a missing or unreadable file. `make rules` runs it on the GDS of every cell that has a schematic, and a `rule:capm.10` row in `signoff/pending` says that it stands in for signoff.
+The periphery rules forbid a capm that straddles nwell, diff, tap, poly, li1 or met1 (capm.10). The kit's KLayout deck holds the rule only in its front-end section, which is off by default, and neither the deck that signoff runs nor Magic's rules hold it, so signoff cannot see it. `rules/capm.py` checks it as the kit's deck states it: no edge of those six layers may lie inside a capm, so a layer under a capm either covers it completely or is absent. It reads each GDS with klayout.db, flattens the top cell, prints each cell's result with the layer and place of every edge it finds, and fails on a missing or unreadable file. `make rules` runs it on the GDS of every cell that has a schematic and a layout (all but the ring's two schematics, whose layout is not drawn yet), and a `rule:capm.10` row in `signoff/pending` says that it stands in for signoff.
 
 Run on the arrays before the redraw (commit 7ec7e9a), it found 81 diff, 81 li1 and 333 met1 edges inside the capms of `caparray_nlvt_w10_l10_c49`, 36 to 264 edges of every listed layer in `caparray_plvt_w5_l5_c8x8`, and 81 tap, 162 poly, 243 li1 and 459 met1 edges in `caparray_varlvt_w10_l10_c49`. At commit 0686e00 all 16 cells pass, five of them with capms.
 
@@ -149,6 +149,12 @@ The sizing reads drain-current tables of the four transistors from `pickup/table
 
 `make test` checks the committed design point and compares the model with ngspice at one point of each kind.
 
+## Ring
+
+The ring's stage is drawn at schematic level in `xschem/ring_stage.sch`, and the ring of two stages, with its phases P1, N1, P2 and N2 as ports and a weak pull-down on VDL, in `xschem/ring.sch`. Its bootstrap capacitors are ideal until the capacitor tiles exist, and neither schematic is laid out yet. `benches/ring.sp` runs the ring with the design point's two rectifier cells as its load and VOUT held at 1.0 V, and `pickup/ring/measure.py` gives its frequency, levels, edges, current from VIN, the phase between each stage's outputs and its start time from the run's raw file. `build/venv/bin/python -m pickup.ring.bench` runs every corner and input and writes `doc/ring_bench.md` (about 25 minutes on 8 cores), and with `--attempts` it starts every stage we tried and writes `doc/ring_attempts.md`. Neither runs in `make`.
+
+The chosen stage runs in anti-phase at tt, ss_hot and ff_cold from 0.45 V, at about 1.6 to 2.0 MHz, but its low side does not go below VSS. It runs boosted but irregularly at 85 C with tt and ff devices, and it does not start at -20 C with tt or ss devices. Neither does any of the ten other stages we tried at ss, -20 C, so the output row at that corner stands unmet in `signoff/pending`. `doc/ring.md` gives the figures, the stages tried and what a stage that starts there needs. `make test` keeps one short start at ss, -20 C and 0.45 V as a listed miss.
+
 ## Input pair
 
 The amplifier's PMOS input pair must keep its source below 0.9 V at ss and -20 C, or the amplifier loses its headroom at the lowest regulated VOUT (design review, M8). The bench `benches/diffpair_tail.sp` holds both PMOS pairs' gates at VREF = 0.5 V, their drains at 0.2 V and their wells at 0.92 V, and runs 10 nA, the amplifier's least bias, through each tail. The project's own row `pair_source` in `signoff/library.toml` holds the amplifier pair's `tail_v` at or below 0.9 V in every corner. It is not a row of the locked specification.
@@ -165,11 +171,11 @@ These figures come from `signoff run signoff/pump.toml` on the extracted cells. 
 
 | Folder | Holds |
 |---|---|
-| `pickup/` | `tech.py`, `draw.py`, `magic.py`, `netlist.py`, `checks.py`, `cells.py`, `capacitance.py`, `primitives/`, `tables/` (the C(V) and drain-current tables and their generators) and `sizing/` (the rectifier's sizing model and its ngspice decks) |
+| `pickup/` | `tech.py`, `draw.py`, `magic.py`, `netlist.py`, `checks.py`, `cells.py`, `capacitance.py`, `primitives/`, `tables/` (the C(V) and drain-current tables and their generators), `sizing/` (the rectifier's sizing model and its ngspice decks) and `ring/` (the ring bench and its measurement) |
 | `design/` | the sizing's generated inputs and design point: `arrays.toml`, `margin.toml` and `pump.toml` |
 | `xschem/` | one schematic per cell |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `rules/` | our own rule decks, run by `make rules`: `capm.py` for capm.10 |
-| `benches/` | ngspice decks; `mim_stack_density.sp` measures the MIM alone and stacked, `diffpair_tail.sp` the input pairs' source voltage, the five `*_ac.sp` decks the capacitor arrays, and `capacitor_density.py` their densities |
+| `benches/` | ngspice decks; `mim_stack_density.sp` measures the MIM alone and stacked, `diffpair_tail.sp` the input pairs' source voltage, the five `*_ac.sp` decks the capacitor arrays, `capacitor_density.py` their densities, `ring.sp` the ring with its load, `ring_attempts/` the stages tried, and `start_devices_*.sp` two candidate start devices |
 | `tests/` | pytest, with our own inputs in `tests/cases/` and the faults' patches in `tests/faults/` |
-| `doc/` | `design_review.rst`, the project's table of the design review, and `sizing.md`, the rectifier's sizing |
+| `doc/` | `design_review.rst`, the project's table of the design review, `sizing.md`, the rectifier's sizing, `ring.md`, the ring's stage, and the generated tables `ring_bench.md` and `ring_attempts.md` |
