@@ -201,7 +201,7 @@ These are items 1 to 4 of the Review of the changes, which one reviewer wrote af
      - A ring of four differential bootstrapped stages with the last crossed, ramped from 0 V at tt, 27 C and VIN 0.5 V, settles with each stage's two outputs equal and never oscillates, because the common-mode loop of an even crossed ring has an even number of inversions.
      - serious
      - The stage's common-mode loop gain must be below one and its boosted rails need a start path from a symmetric state, or a start-up circuit must force the differential mode. The ring bench checks anti-phase, boosted outputs from a 0 V start in every corner.
-     - The ring bench (``benches/ring.sp``, ``python -m pickup.ring.bench``) checks from a 0 V start in every corner that each stage's outputs are in anti-phase and boosted. The chosen stage's outputs form a latch, so they cannot rest equal once its rails exist, and it runs in anti-phase at tt, ss_hot and ff_cold from 0.45 V. It does not start at ss or tt and -20 C, and its low side never boosts (S4 below, ``doc/ring.md``).
+     - The ring bench (``benches/ring.sp``, ``python -m pickup.ring.bench``) checks from a 0 V start in every corner that each stage's outputs are in anti-phase and boosted. The chosen stage has a latch between its core nodes that sets them to full levels before anything is boosted, and from 0.45 V it starts in anti-phase at tt, ss_hot and ff_hot. At ss, -20 C one stage's outputs are 203 degrees apart, and at tt and ff with -20 C they fall out of anti-phase (S4 below, ``doc/ring.md``).
 
 Review of the capacitor floorplan
 ---------------------------------
@@ -246,19 +246,19 @@ These are items 1 to 3 of the Review of the ring stage change, and S4, which we 
      - At ss, -20 C, VIN 0.45 V, 5 uA and 2 MHz the stage's swing under the rectifier's packet is 0.78 to 0.91 V, where the sizing's phase model gives 1.04 to 1.12 V. On that swing the output switch's coupled gate gets 0.66 to 0.76 V of drive, and a pfet_01v8 passes at most 1.4 nA/um against the 280 nA/um the packet needs.
      - serious
      - The whole search runs again on the stage's measured model.
-     - Not yet. The stage does not start at ss, -20 C (S4), so there is no measured swing to model at that corner. At tt, 0.45 V it swings from 0.16 to 0.53 V with the rectifier as its load (``doc/ring_bench.md``), well under the model's swing.
+     - Not yet. The model issue fits the stage's swing. With the rectifier as its load at 0.45 V the chosen stage swings from -0.13 to 0.51 V at tt and from -0.19 to 0.62 V at ss, -20 C, where it is not in clean anti-phase (``doc/ring_bench.md``), well under the model's -0.45 to 0.9 V.
    * - S2
      - Pull-downs fifteen times wider put about 1.3 pF of gate on each phase. At 0.5 V and 5 uA the ring then draws 8.5 to 23 uA and efficiency falls to 21 to 29%, and at no load, ff, 85 C and 0.6 V the input current reaches 2.6 to 2.7 uA.
      - serious
      - The start has a path of its own that puts no gate on the phases and is off once the rails are boosted, and the main devices are sized for the boosted drive.
-     - The chosen stage keeps its core pull-down at 10 um. Its start devices are diode-connected pfets on the rails, with no gate on a phase, and they are off once H stays above VIN and L below VSS. They do not start the ring at ss, -20 C (S4). The ring's current from VIN is in ``doc/ring_bench.md`` for every corner.
+     - The chosen stage keeps its core pull-down at 10 um on the phase. Its start comes from a latch between the core nodes, whose gates are on the core nodes and not on a phase, and from diode-connected pfets on the rails that are off once H stays above VIN and L below VSS. The latch is not switched off once the ring runs, so it draws current at every edge, and the ring's current from VIN is in ``doc/ring_bench.md`` for every corner. Whether that meets the efficiency and no-load budgets is the sizing's second part.
    * - S3
      - At ss and -20 C a pfet_01v8 passes 0.64 pA/um at 0.45 V of drive, so a regular-threshold pull-up moves a core node's 3.2 pC in 1 to 5 ms an edge.
      - serious
      - The option is struck from the plan.
      - No regular-threshold device is in the stage. The VDL pull-down is a stack of nfet_01v8, but it only holds VDL, not a core node.
    * - S4
-     - At ss, -20 C and VIN 0.45 V, from a 0 V start with the rectifier as its load, none of the eleven stages in ``doc/ring.md`` starts. Before the rails are boosted the core nodes, rails and phases settle a few tenths of a volt above VSS, where the output latch's rails lie within 0.07 V of each other and the latch has no gain. A start device on the low rail moves the ring off that point but it then holds a static state or runs unboosted with 40 to 50 us between transitions. At tt, -20 C the chosen stage rests as well, and where it runs at 0.45 V its low level stays at 0.15 to 0.17 V above VSS, because its low rail's pfet precharge is gated by a phase that falls no lower.
+     - At ss, -20 C and VIN 0.45 V, from a 0 V start with the rectifier as its load, eleven stages without a latch that sets their core nodes to full levels do not start; most rest with every node a few tenths of a volt above VSS, where nothing has gain. With that latch, one size starts there (attempt 12, 21 us, 0.81 MHz) but not at tt or ff_hot, and the chosen size starts at tt, ss_hot and ff_hot but at ss, -20 C runs with one stage's outputs 203 degrees apart, and at tt and ff with -20 C falls out of anti-phase.
      - serious
-     - Not fixed. A stage that starts needs a pull-down on its core nodes that does not rest on VIN of gate drive on an nfet_01v8_lvt and is released once the rails are boosted. A forward-biased p-well gives 17 times the current at ss, -20 C but passes 15.7 uA into the p-well at ff, 85 C and 0.6 V, and a native nfet_03v3_nvt is outside the plan's four transistors. Either changes the stage beyond the plan, and a changed stage has a review of its own before it is built.
-     - The ring bench and ``tests/test_ring_bench.py``, whose start at ss, -20 C and 0.45 V is a listed miss. ``signoff/pending`` carries the failed start in the output row's line with attempt 3's 0.56 MHz unboosted oscillation as the best figure reached.
+     - Not fixed. The out-of-phase mode at the cold corners has to be understood before the sizes move again. A forward-biased p-well under the core pull-down gives 17 times the current at ss, -20 C but passes 15.7 uA into the p-well at ff, 85 C and 0.6 V, and a native nfet_03v3_nvt is outside the plan's four transistors, so neither is built. A changed stage has a review of its own before it is built.
+     - The ring bench and ``tests/test_ring_bench.py``, whose start at ss, -20 C and 0.45 V is a listed miss. ``signoff/pending`` carries the failed start in the output row's line, with attempt 12's start at ss, -20 C as the best figure reached there.

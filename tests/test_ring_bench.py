@@ -114,7 +114,7 @@ def test_measured_current_and_levels_agree_with_ngspice(tmp_path):
     assert found["low_n2"] == pytest.approx(float(printed["check_low"]), abs=1e-4)
 
 
-@pytest.mark.xfail(strict=True, reason="miss:ring:start_ss_cold in signoff/pending: the ring rests at ss, -20 C, 0.45 V")
+@pytest.mark.xfail(strict=True, reason="miss:ring:start_ss_cold in signoff/pending: at ss, -20 C and 0.45 V the ring runs but its swing changes from period to period")
 def test_ring_starts_at_ss_cold(tmp_path):
     run = bench.Run("ss_cold", 0.45, bench.FAST_RAMP, 60e-6)
     found, checks = bench.simulate(run, CORNERS, tmp_path)

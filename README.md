@@ -151,9 +151,9 @@ The sizing reads drain-current tables of the four transistors from `pickup/table
 
 ## Ring
 
-The ring's stage is drawn at schematic level in `xschem/ring_stage.sch`, and the ring of two stages, with its phases P1, N1, P2 and N2 as ports and a weak pull-down on VDL, in `xschem/ring.sch`. Its bootstrap capacitors are ideal until the capacitor tiles exist, and neither schematic is laid out yet. `benches/ring.sp` runs the ring with the design point's two rectifier cells as its load and VOUT held at 1.0 V, and `pickup/ring/measure.py` gives its frequency, levels, edges, current from VIN, the phase between each stage's outputs and its start time from the run's raw file. `build/venv/bin/python -m pickup.ring.bench` runs every corner and input and writes `doc/ring_bench.md` (about 25 minutes on 8 cores), and with `--attempts` it starts every stage we tried and writes `doc/ring_attempts.md`. Neither runs in `make`.
+The ring's stage is drawn at schematic level in `xschem/ring_stage.sch`, and the ring of two stages, with its phases P1, N1, P2 and N2 as ports and a weak pull-down on VDL, in `xschem/ring.sch`. Its bootstrap capacitors are ideal until the capacitor tiles exist, and neither schematic is laid out yet. `benches/ring.sp` runs the ring with the design point's two rectifier cells as its load and VOUT held at 1.0 V, and `pickup/ring/measure.py` gives its frequency, levels, edges, current from VIN, the phase between each stage's outputs and its start time from the run's raw file. `build/venv/bin/python -m pickup.ring.bench` runs every corner and input and writes `doc/ring_bench.md` (about 25 minutes on 8 cores), and with `--attempts` it starts the stages we tried and writes `doc/ring_attempts.md` (or, for named attempts, the file given with `--out`). Neither runs in `make`.
 
-The chosen stage runs in anti-phase at tt, ss_hot and ff_cold from 0.45 V, at about 1.6 to 2.0 MHz, but its low side does not go below VSS. It runs boosted but irregularly at 85 C with tt and ff devices, and it does not start at -20 C with tt or ss devices. Neither does any of the ten other stages we tried at ss, -20 C, so the output row at that corner stands unmet in `signoff/pending`. `doc/ring.md` gives the figures, the stages tried and what a stage that starts there needs. `make test` keeps one short start at ss, -20 C and 0.45 V as a listed miss.
+From 0.45 V the chosen stage starts at tt, ss_hot and ff_hot, at 5.4 to 20 MHz with its phases from about -0.1 V to 0.55 V. At ss, -20 C it runs boosted but not in clean anti-phase, and at tt and ff with -20 C it does not start. One other stage we tried starts at ss, -20 C but not at tt or ff_hot, so the output row at that corner stands unmet in `signoff/pending`. `doc/ring.md` gives the figures, the thirteen stages tried and what the stage still needs. `make test` keeps one short start at ss, -20 C and 0.45 V as a listed miss.
 
 ## Input pair
 
