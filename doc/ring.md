@@ -32,7 +32,7 @@ A stage holds 744 um of transistor width, 400 um of it in the two delay devices 
 
 With the ring running and boosted, half P's input falls to about -VIN while half N's rises to about 2·VIN. Half N's rising input turns half P's H precharge off and its L precharge on, and pulls half N's core node down through its core nfet with boosted drive. Half P's core pfet raises A through the delay device, and the latch completes the swap. A rising lifts half P's H from VIN to about 2·VIN while its L is held at VSS, and half N's falling core node pushes its L, recharged to VSS a half period before, to about -VIN. Half P's output inverter is gated by half N's core node, now low, so OUTP goes to H, and OUTN goes to half N's L.
 
-The latch is what starts the ring. Before anything is boosted, its 60 um pull-down and 30 um pull-up set the core nodes to full levels, so each output inverter sees a full swing on its gate and each rail a full kick, where in the stages without it (Attempts below) the core nodes settled a few tenths of a volt above VSS and nothing could gain. It is strong enough that an unboosted input cannot flip it through the weak core nfet, but the core pfet on the rising side can, and the latch's own pull-down then finishes the other side. Its pull-up sits behind the delay device, so VDL starves the whole rise.
+The latch is what starts the ring. Before anything is boosted, its 60 um pull-down and 30 um pull-up set the core nodes to full levels, so each output inverter sees a full swing on its gate and each rail a full kick, where in the stages without it (Attempts below) the core nodes settled a few tenths of a volt above VSS and nothing could gain. We sized it so that an unboosted input does not flip it through the weak core nfet alone, while the core pfet on the rising side can, after which the latch's own pull-down finishes the other side. We did not run a separate check of that balance. Its pull-up sits behind the delay device, so VDL starves the whole rise.
 
 The stage has no deliberate asymmetry. From an exactly symmetric 0 V start its latch resolves on ngspice's numerical noise, and in silicon on mismatch. The sizes were found by a short sweep of the latch and precharge widths (attempts 12 and 13 are two of its points), and neighbouring sizes give different corners, so the stage is not yet robust to its own sizing.
 
