@@ -78,6 +78,7 @@ def test_refuses_a_design_point_the_bench_cannot_draw(tmp_path, old, new, reason
     ("figure vdl_current 1e-9\nfigure vdl_current 2e-9\n", "no single"),
     ("figure vdl_current\n", "no single"),
     ("figure vdl_current 1.0.2\n", "not a number"),
+    ("figure vdl_current nan\n", "not a number"),
 ])
 def test_refuses_a_missing_or_garbled_current_line(output, reason):
     with pytest.raises(bench.BenchError, match=reason):
