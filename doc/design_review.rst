@@ -246,7 +246,7 @@ These are items 1 to 3 of the Review of the ring stage change, and S4, which we 
      - At ss, -20 C, VIN 0.45 V, 5 uA and 2 MHz the stage's swing under the rectifier's packet is 0.78 to 0.91 V, where the sizing's phase model gives 1.04 to 1.12 V. On that swing the output switch's coupled gate gets 0.66 to 0.76 V of drive, and a pfet_01v8 passes at most 1.4 nA/um against the 280 nA/um the packet needs.
      - serious
      - The whole search runs again on the stage's measured model.
-     - Not yet. The model issue fits the stage's swing. With the rectifier as its load at 0.45 V the chosen stage swings from -0.13 to 0.51 V at tt and from -0.19 to 0.62 V at ss, -20 C, where it is not in clean anti-phase (``doc/ring_bench.md``), well under the model's -0.45 to 0.9 V.
+     - Confirmed, not fixed. The stage bench (``benches/ring_stage.sp``, ``design/stage.toml``) gives a swing of 0.87 V at ss, -20 C, 0.45 V and 2 MHz with its rectifier cell, and the plan's charge-sharing formula holds it within 4% at eleven of fourteen corner and input points and within 14% at all. On the stage's phases the packet model gives the design point 0.581 V at the worst point, under the output row, and on transistors the stage and its cells supply at most 2.56 uA there, so VOUT has no operating point at 5 uA (``design/real_phases.toml``, ``doc/sizing.md``). The search on the tiles runs again on these phases. The model's optimism at low VOUT at that corner is the listed miss ``miss:sizing:stage_model_ss_cold``.
    * - S2
      - Pull-downs fifteen times wider put about 1.3 pF of gate on each phase. At 0.5 V and 5 uA the ring then draws 8.5 to 23 uA and efficiency falls to 21 to 29%, and at no load, ff, 85 C and 0.6 V the input current reaches 2.6 to 2.7 uA.
      - serious

@@ -45,6 +45,10 @@ class Cell:
     edge: float = 10e-9
     high: float = 2.0                   # the driver's levels before any sag, in units of VIN
     low: float = -1.0
+    # With stage, the phase is a ring stage's output: high and low are its rails' precharge levels, in units of
+    # VIN, and each edge joins the phase to the next rail while the core node kicks it by core times VIN.
+    stage: bool = False
+    core: float = 1.0
 
     def __post_init__(self):
         if self.gating not in GATINGS:
@@ -60,6 +64,9 @@ class Cell:
             raise CellError(f"phase is {self.phase}; a parasitic must not be negative")
         if self.bootstrap is not None and not numpy.all(numpy.asarray(self.bootstrap) > 0):
             raise CellError(f"bootstrap is {self.bootstrap}; it must be positive")
+        if self.stage and (self.bootstrap is None or not self.high > self.low or not self.core > 0):
+            raise CellError("a stage's phase needs its bootstrap capacitor, a high rail above the low one and a "
+                            "positive core swing")
         for name in ("input_ratio", "output_ratio"):
             values = numpy.asarray(getattr(self, name), dtype=float)
             if not (numpy.all(values > 0) and numpy.all(values <= 1)):
@@ -84,6 +91,7 @@ class Run:
     leak_input: numpy.ndarray = None    # mean A back into the rail while the input switch should be off
     leak_output: numpy.ndarray = None   # mean A out of VOUT while the output switch should be off
     lowest_ever: numpy.ndarray = None   # V, lowest flying node over the whole run, each input switch's n+ too
+    phase_range: tuple = None           # V, least and greatest of the first phase over the last period
     flying_range: tuple = None          # V, least and greatest X minus phase
     input_gate_range: tuple = None      # V, least and greatest input gate minus its coupling phase
     output_gate_range: tuple = None     # V, least and greatest output gate minus its coupling phase
@@ -153,6 +161,8 @@ def simulate(cell, corner, vin, vout, periods, steps=1000, load=None, output_sha
     outputs = Transistor(cell.output_device, cell.output_width)
     rail = vin if cell.reference == "vin" else numpy.zeros_like(vin)
     high, low = cell.high * vin, cell.low * vin
+    if cell.stage and (rest or cell.gating == "neighbour"):
+        raise CellError("a stage's phase starts from its settled levels and drives no neighbour gating")
 
     # one period of drive, node 1 on the phase and node 2 on its complement
     count_of_steps = len(times) - 1
@@ -177,6 +187,13 @@ def simulate(cell, corner, vin, vout, periods, steps=1000, load=None, output_sha
     else:
         x = (numpy.zeros((2, len(vin))) + start).astype(float)
     phases = first[0].copy()
+    if cell.stage:
+        # the first period starts from the charge-sharing levels without a packet
+        kick = cell.core * vin
+        span = cell.bootstrap * (high - low + 2 * kick) / (cell.bootstrap + 2 * cell.phase)
+        phases = numpy.stack([(high + low - span) / 2, (high + low + span) / 2])
+        top, bottom = numpy.stack([phases[1], phases[1]]), numpy.stack([phases[0], phases[0]])
+        moves = numpy.zeros_like(phases)
     sag = numpy.zeros_like(phases)
     lowest_ever = x.min(axis=0)
     unsettled_step = numpy.zeros_like(vin)
@@ -193,23 +210,34 @@ def simulate(cell, corner, vin, vout, periods, steps=1000, load=None, output_sha
         ranges = {name: [numpy.full_like(vin, numpy.inf), numpy.full_like(vin, -numpy.inf)]
                   for name in ("flying", "input_gate", "output_gate")}
         stress = numpy.zeros_like(vin)
+        period_top, period_bottom = numpy.full_like(phases, -numpy.inf), numpy.full_like(phases, numpy.inf)
         for index in range(count_of_steps):
             step = times[index + 1, 0] - times[index, 0]
             # the bootstrap capacitors are recharged while their output rests, so their sag ends at each edge
-            if cell.bootstrap is not None and index in (0, half):
+            if cell.bootstrap is not None and not cell.stage and index in (0, half):
                 coupling = cell.flying(x - phases)
                 x = x + sag * coupling / (coupling + cell.node)
                 phases = phases + sag
                 sag = numpy.zeros_like(sag)
-            levels = first if count == 1 else drive
-            change = levels[index + 1] - levels[index]
+            if cell.stage:
+                # each edge joins the phase to the other rail and kicks it, spread over the edge's steps
+                if index in (0, half):
+                    rising = numpy.array([index == 0, index != 0])[:, None]
+                    moves = numpy.where(rising, high - phases + kick, low - phases - kick) / EDGE_STEPS
+                on_edge = index < EDGE_STEPS or half <= index < half + EDGE_STEPS
+                change = moves if on_edge else numpy.zeros_like(phases)
+                peak, trough = top[::-1], bottom[::-1]
+            else:
+                levels = first if count == 1 else drive
+                change = levels[index + 1] - levels[index]
+                peak, trough = high, low
             # the gates follow the phases at mid-step, which keeps a coarse step on an edge honest
             middle = phases + change / 2
-            output_gates = vout - cell.output_ratio * (high - middle[::-1])
+            output_gates = vout - cell.output_ratio * (peak - middle[::-1])
             if cell.gating == "cross":
                 input_gates = x[::-1]
             elif cell.gating == "coupled":
-                input_gates = rail + cell.input_ratio * (middle[::-1] - low)
+                input_gates = rail + cell.input_ratio * (middle[::-1] - trough)
             else:
                 input_gates = rail + cell.input_ratio * ((later[index] + later[index + 1]) / 2 - low)
             # From rest the coupling capacitors start empty. An output gate then follows its phase until the clamp
@@ -275,6 +303,7 @@ def simulate(cell, corner, vin, vout, periods, steps=1000, load=None, output_sha
 
             x = x + dx
             phases = phases + dp
+            period_top, period_bottom = numpy.maximum(period_top, phases), numpy.minimum(period_bottom, phases)
             sag = sag + (change - dp)
             if share is not None:
                 vout = vout - (flow_output.sum(axis=0) + sink * numpy.clip(vout / 0.1, 0, 1) * step) / share
@@ -284,6 +313,8 @@ def simulate(cell, corner, vin, vout, periods, steps=1000, load=None, output_sha
                                     ("x1", x[0]), ("x2", x[1]), ("p1", phases[0]), ("p2", phases[1]),
                                     ("vout", vout)):
                     traces[name].append(value.copy())
+        if cell.stage:
+            top, bottom = period_top, period_bottom
         history.append(tally["delivered"])
         if settle is not None and len(history) >= SETTLED_AFTER:
             previous, last = history[-2], history[-1]
@@ -295,7 +326,7 @@ def simulate(cell, corner, vin, vout, periods, steps=1000, load=None, output_sha
         delivered=tally["delivered"], drawn=tally["drawn"],
         returned_input=tally["returned_input"], returned_output=tally["returned_output"],
         leak_input=tally["leak_input"] / resting, leak_output=tally["leak_output"] / resting,
-        lowest_ever=lowest_ever,
+        lowest_ever=lowest_ever, phase_range=(period_bottom[0], period_top[0]),
         flying_range=tuple(ranges["flying"]), input_gate_range=tuple(ranges["input_gate"]),
         output_gate_range=tuple(ranges["output_gate"]),
         stress=stress, vout=vout, periods=count, settled=settled,

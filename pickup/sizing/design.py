@@ -1,10 +1,10 @@
 """The rectifier's sizes as arrays over a batch of candidates, and their cells, outputs and parasitics."""
 
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 import numpy
 
-from . import capacitors, impedance
+from . import capacitors, impedance, stage
 from .capacitors import Bank
 from .cell import Cell, simulate
 from .devices import Transistor, load
@@ -38,6 +38,8 @@ class Group:
     output_coupling_kind: str = "mim"
     input_coupling_kind: str = "mim"
     ideal_phases: bool = False
+    # the ring stage's measured phases (design/stage.toml) rather than a driver from -VIN to 2 VIN
+    stage_phases: bool = True
     frequency: float = FREQUENCY
     edge: float = EDGE
     stages: int = 4
@@ -135,14 +137,23 @@ def flying_of(group, sizes, corner, halved=False):
     return lambda volts: farads * units * scale + 0 * volts
 
 
-def cell_of(group, sizes, corner, halved=False):
+def cell_of(group, sizes, corner, halved=False, vin=None):
+    """The batch's cell. With the stage's phases it needs VIN, whose stage table entry gives the rails and edge."""
     node, phase, output_ratio, input_ratio = loads(group, sizes, corner)
     bootstrap = None if group.ideal_phases else constant("stack", sizes.bootstrap_units, corner)
-    return Cell(flying=flying_of(group, sizes, corner, halved), node=node, phase=phase, bootstrap=bootstrap,
+    cell = Cell(flying=flying_of(group, sizes, corner, halved), node=node, phase=phase, bootstrap=bootstrap,
                 input_device=group.input_device, input_width=sizes.input_width,
                 output_device=group.output_device, output_width=sizes.output_width, gating=group.gating,
                 input_ratio=input_ratio, output_ratio=output_ratio, reference=group.reference,
                 stages=group.stages, frequency=group.frequency, edge=group.edge)
+    if group.ideal_phases or not group.stage_phases:
+        return cell
+    if vin is None or numpy.ndim(vin) != 0:
+        raise DesignError("a cell on the stage's phases needs one VIN")
+    entry = stage.entry(stage.committed(), stage.corner_of(corner), float(vin))
+    high, low = entry.rails()
+    return replace(cell, phase=phase + stage.device_load(corner), stage=True, high=high / entry.vin,
+                   low=low / entry.vin, core=1.0, edge=entry.edge)
 
 
 def packets(group, sizes, corner, vin, points=POINTS, halved=False, periods=PERIODS, steps=STEPS):
@@ -150,7 +161,7 @@ def packets(group, sizes, corner, vin, points=POINTS, halved=False, periods=PERI
     count = len(sizes)
     repeated = sizes.repeat(len(points))
     vout = numpy.tile(numpy.asarray(points, dtype=float), count)
-    run = simulate(cell_of(group, repeated, corner, halved), corner, vin, vout, periods, steps)
+    run = simulate(cell_of(group, repeated, corner, halved, vin), corner, vin, vout, periods, steps)
     # a candidate whose switches outrun the step has no figure, which fails every limit
     charges = numpy.where(run.resolved, run.delivered, numpy.nan).reshape(count, len(points))
     return charges, run

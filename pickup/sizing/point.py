@@ -51,7 +51,8 @@ def chosen(path=OUTPUT):
     group = design.Group(reference=settings["reference"], gating=settings["gating"],
                          flying_kind=settings["flying_kind"], input_device=settings["input_device"],
                          output_device=settings["output_device"], output_coupling_kind=settings["coupling_kind"],
-                         input_coupling_kind=settings["coupling_kind"], stages=settings["stages"])
+                         input_coupling_kind=settings["coupling_kind"], stages=settings["stages"],
+                         stage_phases=settings.get("phases", "driver") == "stage")
     names = ("flying_units", "bootstrap_units", "output_coupling_units", "input_coupling_units", "input_width",
              "output_width")
     return group, design.Sizes.of(**{name: data["sizes"][name] for name in names})
@@ -181,7 +182,8 @@ def overlap_study(group, sizes, limits):
     for corner in (WORST, "ff_85"):
         for vin in limits.inputs:
             for edge in EDGES:
-                edged = replace(group, edge=edge)
+                # the stage table fixes the edge, so the sweep runs on the driver's phases
+                edged = replace(group, edge=edge, stage_phases=False)
                 steps = max(design.STEPS, int(4 / (edge * group.frequency)) // 2 * 2 + 2)
                 _, run = design.packets(edged, sizes, corner, vin, points=(specification.NOMINAL,), steps=steps)
                 delivered = float(run.delivered[0])
@@ -299,7 +301,8 @@ def build(workers=4, log=print, cache=None):
         "point": {"reference": group.reference, "gating": gating, "stages": stages,
                   "frequency": group.frequency, "edge": group.edge, "flying_kind": group.flying_kind,
                   "input_device": group.input_device, "output_device": group.output_device,
-                  "coupling_kind": group.output_coupling_kind},
+                  "coupling_kind": group.output_coupling_kind,
+                  "phases": "stage" if group.stage_phases and not group.ideal_phases else "driver"},
         "sizes": {"flying_units": int(sizes.flying_units[0]), "bootstrap_units": int(sizes.bootstrap_units[0]),
                   "output_coupling_units": int(sizes.output_coupling_units[0]),
                   "input_coupling_units": int(sizes.input_coupling_units[0]),

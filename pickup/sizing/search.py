@@ -1,6 +1,7 @@
 """The least-area design point that meets the specification in the model, and the studies it rests on."""
 
 import itertools
+from dataclasses import replace
 import math
 
 import numpy
@@ -40,7 +41,8 @@ class SearchError(ValueError):
 def start(group, sizes, corner, vin, stages, output_units, load):
     """A start from every node at 0 V with the phases at full swing: the run's lowest node and stress.
     output_units may be an array over the batch."""
-    cell = design.cell_of(group, sizes, corner)
+    # the start from rest keeps the driver's phases, since the stage table holds only settled levels
+    cell = design.cell_of(replace(group, stage_phases=False), sizes, corner)
     share = numpy.asarray(output_units, dtype=float) * float(capacitors.Bank("nlvt", 1).farads(1.0, corner)) / stages
     return simulate(cell, corner, vin, numpy.zeros(len(sizes)), START_PERIODS, design.STEPS, load=load / stages,
                     output_share=share, start=0.0, rest=True)

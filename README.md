@@ -137,15 +137,17 @@ The densities are in fF/um2. The transistors' corners do not change their oxide,
 
 ## Sizing
 
-The first part of the pump's sizing picks the rectifier's sizes for the least area that meets the specification in our model, before anything is drawn. `doc/sizing.md` gives the model, the design point and every study behind it. The design point is a ×4 core of two cells, with stacked MIMs for the flying and bootstrap capacitors, input switches gated from the complementary phase and clamped at VIN, output switches gated the same way and clamped at VOUT, and a 64 pF output capacitor. At the worst point, ss/-20 C, VIN 0.45 V and 5 uA, the model gives 1.068 V against 1.025 V asked (the 0.92 V row plus a 0.105 V margin). It estimates 59,100 um2, over the area row.
+The first part of the pump's sizing picks the rectifier's sizes for the least area that meets the specification in our model, before anything is drawn. `doc/sizing.md` gives the model, the design point and every study behind it. The design point is a ×4 core of two cells, with stacked MIMs for the flying and bootstrap capacitors, input switches gated from the complementary phase and clamped at VIN, output switches gated the same way and clamped at VOUT, and a 64 pF output capacitor. At the worst point, ss/-20 C, VIN 0.45 V and 5 uA, the model gives 1.068 V on ideal phases against 1.025 V asked (the 0.92 V row plus a 0.105 V margin). It estimates 59,100 um2, over the area row. On the ring stage's real phases, whose swing at that point is 0.87 V instead of 1.35 V, the same sizes give 0.581 V, under the row, so the search runs again on the stage's model.
 
-The sizing reads drain-current tables of the four transistors from `pickup/tables/iv_*.txt`, which `build/venv/bin/python -m pickup.tables.generate_iv` writes from `pickup/tables/iv.sp`, the C(V) tables above, and the measured arrays in `design/arrays.toml`. Three generators write its results, each a few minutes to ten minutes long, and none runs in `make`:
+The sizing reads drain-current tables of the four transistors from `pickup/tables/iv_*.txt`, which `build/venv/bin/python -m pickup.tables.generate_iv` writes from `pickup/tables/iv.sp`, the C(V) tables above, and the measured arrays in `design/arrays.toml`. Five generators write its results, each a few minutes to ten minutes long, and none runs in `make`:
 
 | Command | Writes |
 |---|---|
 | `build/venv/bin/python -m pickup.sizing.arrays` | `design/arrays.toml`, from the last `signoff run signoff/pump.toml` |
 | `build/venv/bin/python -m pickup.sizing.margin` | `design/margin.toml`, the model against ngspice and the mismatch spread |
 | `build/venv/bin/python -m pickup.sizing.point` | `design/pump.toml`, the design point |
+| `build/venv/bin/python -m pickup.sizing.stage` | `design/stage.toml`, the ring stage's levels, edges and packet from `benches/ring_stage.sp`, after `make netlist` |
+| `build/venv/bin/python -m pickup.sizing.real` | `design/real_phases.toml`, the design point on the stage's phases |
 
 `make test` checks the committed design point and compares the model with ngspice at one point of each kind.
 
@@ -172,10 +174,10 @@ These figures come from `signoff run signoff/pump.toml` on the extracted cells. 
 | Folder | Holds |
 |---|---|
 | `pickup/` | `tech.py`, `draw.py`, `magic.py`, `netlist.py`, `checks.py`, `cells.py`, `capacitance.py`, `primitives/`, `tables/` (the C(V) and drain-current tables and their generators), `sizing/` (the rectifier's sizing model and its ngspice decks) and `ring/` (the ring bench and its measurement) |
-| `design/` | the sizing's generated inputs and design point: `arrays.toml`, `margin.toml` and `pump.toml` |
+| `design/` | the sizing's generated inputs and design point: `arrays.toml`, `margin.toml`, `pump.toml`, `stage.toml` and `real_phases.toml` |
 | `xschem/` | one schematic per cell |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `rules/` | our own rule decks, run by `make rules`: `capm.py` for capm.10 |
-| `benches/` | ngspice decks; `mim_stack_density.sp` measures the MIM alone and stacked, `diffpair_tail.sp` the input pairs' source voltage, the five `*_ac.sp` decks the capacitor arrays, `capacitor_density.py` their densities, `ring.sp` the ring with its load, `ring_attempts/` the stages tried, and `start_devices_*.sp` two candidate start devices |
+| `benches/` | ngspice decks; `mim_stack_density.sp` measures the MIM alone and stacked, `diffpair_tail.sp` the input pairs' source voltage, the five `*_ac.sp` decks the capacitor arrays, `capacitor_density.py` their densities, `ring.sp` the ring with its load, `ring_stage.sp` one stage between two others with their cells, `ring_attempts/` the stages tried, and `start_devices_*.sp` two candidate start devices |
 | `tests/` | pytest, with our own inputs in `tests/cases/` and the faults' patches in `tests/faults/` |
 | `doc/` | `design_review.rst`, the project's table of the design review, `sizing.md`, the rectifier's sizing, `ring.md`, the ring's stage, and the generated tables `ring_bench.md` and `ring_attempts.md` |

@@ -1,6 +1,6 @@
 # Sizing of the rectifier
 
-This is the first part of the pump's sizing. It chooses the rectifier's gating, reference, stage count, capacitors, switches and output capacitor for the least area that meets the specification in our model, before any of it is drawn. The second part (the ring, its delay lines, the loop, the load step and the budgets) is not built yet.
+This is the first part of the pump's sizing. It chooses the rectifier's gating, reference, stage count, capacitors, switches and output capacitor for the least area that meets the specification in our model, before any of it is drawn. The design point below was found on ideal phases. The ring stage's model now replaces them, and on the stage's phases the same sizes no longer meet the output row at the worst point (The design point on the ring stage's phases). The second part (the ring's sizes, its delay lines, the loop, the load step and the budgets) is not built yet.
 
 ## The design point
 
@@ -22,7 +22,7 @@ The input switches' gates are the complementary phase coupled through their capa
 
 ### Results at the design point
 
-All figures are the packet model's, with the bootstrap capacitors in the charge path, from the run that wrote `design/pump.toml`.
+All figures are the packet model's on the driver's phases, with the bootstrap capacitors in the charge path, from the run that wrote `design/pump.toml`.
 
 | Corner | VOUT at 5 uA, VIN 0.45 V | VOUT at 5 uA, VIN 0.6 V | R_out at 0.45 V | Ripple of one no-load packet, 0.45 V / 0.6 V |
 |---|---|---|---|---|
@@ -74,6 +74,71 @@ The model's droop agrees with ngspice's within 2% at all three, so R_out is righ
 
 With one of the four flying capacitors halved, the model gives 1.011 V at the worst point, a shift of -58 mV. The slow-switching estimate, 5 uA times (1/(2N))^2/(C f), is -87 mV (`tests/test_sizing_point.py` holds the two within a factor of 2). The shift is smaller than the margin, so the output row should not catch the fault. If the model's 92 mV optimism holds there too, the faulty pump would sit near 0.919 V, right at the limit, so the outcome is not certain. The fault stays under `unbuilt:fault:half_flying_cap` with the prediction.
 
+## The design point on the ring stage's phases
+
+The design point was searched on a driver that swings from -VIN to 2·VIN behind its bootstrap capacitor and is reset to those levels at every edge. The ring stage of `doc/ring.md` does not do that. Each half precharges a rail H to VIN and a rail L to VSS, kicks them by its core node's swing, and shares their charge with the phase and the rectifier's packet. We put that stage into the packet model and ran the design point once on it, without a new search.
+
+### Swing model
+
+A phase that joins a rail precharged to H0, kicked by a core swing A through the bootstrap capacitor Cb, with Cp of its own and a packet q into its flying capacitor on each edge, settles at
+
+| Figure | Expression |
+|---|---|
+| swing | (Cb (H0 - L0 + 2 A) - 2 q) / (Cb + 2 Cp) |
+| middle of the swing | (H0 + L0) / 2 |
+
+With the plan's values (H0 = VIN, L0 = 0, A = VIN) the swing is (3·VIN·Cb - 2q)/(Cb + 2Cp), the plan's formula (Ring oscillator). Cp is the design point's phase parasitic plus the gates of the next stage's core and precharge devices on one input and the drains of the stage's output pair, taken from the device tables at the widths of the netlisted `xschem/ring_stage.sch`. It is 0.30 pF at tt. `pickup/sizing/stage.py` holds the model.
+
+### Stage table
+
+`benches/ring_stage.sp` runs one ring stage between two others, each driving one of the design point's rectifier cells with ideal capacitors, VOUT held at 1.0 V by a source, and the first stage driven from -VIN to 2·VIN at 2 MHz. The middle stage's cell delivers into a source of its own, so its current is measured alone. `python -m pickup.sizing.stage` runs it at every corner of the specification at VIN 0.45 V and 0.6 V and writes `design/stage.toml`. Each entry holds the phase's settled levels (read at the moments its input crosses its middle, just before the phase moves), its 10-90% edges, the packet (the flying capacitor's charge change over one high half), the stage's current from VIN and the cell's delivered current.
+
+The plan's formula with the measured packet against the simulated levels, from `design/stage.toml` as listed in `design/real_phases.toml`:
+
+| Corner | VIN, V | Simulated levels, V | Swing, V | Plan's formula, V | Swing, V | Formula over simulation | Packet, pC | Edge, ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.45 | -0.198 to 0.680 | 0.878 | -0.211 to 0.661 | 0.873 | -0.6% | 0.72 | 14.7 |
+| tt | 0.6 | -0.214 to 0.823 | 1.037 | -0.205 to 0.805 | 1.010 | -2.6% | 1.33 | 9.1 |
+| tt_cold | 0.45 | -0.200 to 0.691 | 0.891 | -0.220 to 0.670 | 0.889 | -0.2% | 0.69 | 25.6 |
+| tt_cold | 0.6 | -0.215 to 0.825 | 1.039 | -0.205 to 0.805 | 1.010 | -2.8% | 1.33 | 11.0 |
+| tt_hot | 0.45 | -0.186 to 0.676 | 0.862 | -0.216 to 0.666 | 0.882 | +2.4% | 0.70 | 11.1 |
+| tt_hot | 0.6 | -0.194 to 0.819 | 1.012 | -0.211 to 0.811 | 1.021 | +0.9% | 1.30 | 8.2 |
+| ss_cold | 0.45 | -0.200 to 0.672 | 0.872 | -0.251 to 0.701 | 0.952 | +9.1% | 0.43 | 104.9 |
+| ss_cold | 0.6 | -0.214 to 0.819 | 1.032 | -0.198 to 0.798 | 0.995 | -3.6% | 1.15 | 20.3 |
+| ss_hot | 0.45 | -0.194 to 0.675 | 0.869 | -0.206 to 0.656 | 0.863 | -0.7% | 0.62 | 15.3 |
+| ss_hot | 0.6 | -0.213 to 0.817 | 1.030 | -0.198 to 0.798 | 0.997 | -3.2% | 1.14 | 9.6 |
+| ff_cold | 0.45 | -0.199 to 0.687 | 0.886 | -0.218 to 0.668 | 0.886 | +0.0% | 0.83 | 12.8 |
+| ff_cold | 0.6 | -0.208 to 0.829 | 1.036 | -0.211 to 0.811 | 1.022 | -1.3% | 1.53 | 8.2 |
+| ff_hot | 0.45 | -0.148 to 0.668 | 0.816 | -0.242 to 0.692 | 0.933 | +14.4% | 0.70 | 9.8 |
+| ff_hot | 0.6 | -0.135 to 0.817 | 0.952 | -0.241 to 0.841 | 1.083 | +13.7% | 1.37 | 8.0 |
+
+The edge is the linear edge whose 10-90% time is the mean of the measured rise and fall. The formula holds the swing within 4% at eleven of the fourteen points. At ff, 85 C the low level sits 0.09 to 0.11 V above it, because the rails leak at that corner, and at ss, -20 C and 0.45 V the stage's core node no longer completes its swing in a half period (0.34 V of VIN's 0.45 V), so the formula is 9% high. The swing at the worst point is 0.87 V, inside the 0.78 to 0.91 V of the design review's hand analysis (Review of the ring stage change, item 1), and 0.48 V less than the ideal driver's 1.35 V.
+
+The packet model takes the stage from this table. Each edge joins the phase to the other rail and kicks it, spread over the measured edge, and the bootstrap capacitor's charge carries over from edge to edge, so the sag under the packet is kept. The gate clamps catch at the phase's own extremes of the last period. The rails H0 and L0 are fitted to each entry, so that with a full VIN kick the model gives the measured levels at the measured packet. They stand for the incomplete precharge and core swing, and the charge sharing gives the swing at any other packet. Held out at tt, VIN 0.45 V and VOUT 1.3 V, where the packet is 0.39 pC instead of 0.72 pC, the fitted model gives the simulated levels within 20 mV (`tests/test_sizing_stage.py`). `design.Group` now takes the stage's phases by default, so the next search runs on them. The start from 0 V and the edge study keep the driver, since the table holds only settled levels at one edge.
+
+### Output at the design point
+
+`python -m pickup.sizing.real` runs the packet model at the design point's sizes on the stage's phases, at 2 MHz and, at the worst point, at the ring's own full-speed frequency there. It writes `design/real_phases.toml`.
+
+| Corner | VOUT at 5 uA, VIN 0.45 V | VOUT at 5 uA, VIN 0.6 V | R_out at 0.45 V |
+|---|---|---|---|
+| ss/-20 C | 0.581 V | 1.430 V | 194 kOhm |
+| tt/27 C | 1.031 V | 1.472 V | 105 kOhm |
+| ff/85 C | 0.997 V | 1.407 V | 91 kOhm |
+
+At the worst point, ss/-20 C, VIN 0.45 V and 5 uA, the design point gives 0.581 V on the stage's phases, 0.339 V under the output row's 0.92 V and 0.444 V under the 1.025 V it must reach with the margin. The output row fails there. At the ring's own full-speed frequency at that corner, 1.113 MHz (`doc/ring_bench.md`), the pump never reaches 5 uA and VOUT collapses. At tt and ff/85 C the output at 0.45 V sits near 1.0 V, above the row but no longer with the margin at ff/85 C. At VIN 0.6 V every corner clears the row. The cause is the one the design review gave. The output switch's coupled gate gets 0.84 of a 0.87 V swing, about 0.73 V of drive, where the ideal driver gave it 1.13 V, and a pfet_01v8 at ss/-20 C conducts little with that.
+
+The stage bench gives a second figure at the worst point. The middle stage's cell, times two for the two cells, delivers at each held VOUT:
+
+| VOUT, V | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 |
+|---|---|---|---|---|---|---|
+| ngspice, uA | 0.91 | 1.30 | 1.67 | 2.35 | 2.56 | 2.44 |
+| packet model, uA | 5.42 | 4.90 | 4.38 | 3.84 | 3.28 | 2.69 |
+
+On transistors the pump supplies at most 2.56 uA at ss/-20 C and 0.45 V, so at 5 uA it has no operating point at all. The model agrees within 10% at 1.0 V, where its rails were fitted, and is optimistic from 0.9 V down, by 28% there and a factor of six at 0.5 V. There the heavier packet stops the stage's core node short and the phase loses its low level (at VOUT 0.6 V the core node swings 0.11 V and the phase sits from 0.25 V to 0.61 V, against 0.34 V and -0.20 V to 0.67 V at 1.0 V, `design/real_phases.toml`), which fitted rails cannot follow. Both figures put the worst point far under the row. The model's error at low VOUT is listed as `miss:sizing:stage_model_ss_cold` and kept as a failing case in `tests/test_sizing_stage.py`.
+
+The whole search runs again on these phases in the sizing issue on the tiles. What it can buy back is swing, through larger bootstrap capacitors against the phase's load, and drive, through a ring that is faster at ss/-20 C than 1.1 MHz. The stage table is measured at 2 MHz, so a search that moves the frequency far from it needs the table measured again there.
+
 ## How the numbers are made
 
 | File | Made by | What it holds |
@@ -82,7 +147,9 @@ With one of the four flying capacitors halved, the model gives 1.011 V at the wo
 | `pickup/tables/cv_*.txt` | `build/venv/bin/python -m pickup.tables.generate` | C(V) of the MOS capacitor parts (capacitor-array issue) |
 | `design/arrays.toml` | `build/venv/bin/python -m pickup.sizing.arrays`, after `signoff run signoff/pump.toml` | each measured capacitor array's unit capacitance at each corner, plate parasitics, pitch and drawn area, and the switch cells' area per um |
 | `design/margin.toml` | `build/venv/bin/python -m pickup.sizing.margin` | the model against ngspice on the plan's sizes, the mismatch spread, and the margin |
-| `design/pump.toml` | `build/venv/bin/python -m pickup.sizing.point` | the design point and every figure in this document |
+| `design/pump.toml` | `build/venv/bin/python -m pickup.sizing.point` | the design point and every figure in this document up to the ring stage's phases |
+| `design/stage.toml` | `build/venv/bin/python -m pickup.sizing.stage`, after `make netlist` (deck `benches/ring_stage.sp`) | the ring stage's levels, edges, packet and currents at every corner, VIN 0.45 V and 0.6 V, 2 MHz |
+| `design/real_phases.toml` | `build/venv/bin/python -m pickup.sizing.real` | the design point's output on the stage's phases, the stage bench's check at the worst point, and the swing model against the table |
 
 Each generated file says so in its first line, with the commit it was made at.
 
@@ -202,7 +269,7 @@ For the CI time budget (review of the changes, item 2), one ngspice run of the t
 
 | Left out | Where it is taken up |
 |---|---|
-| the ring: the phases are ideal levels behind the bootstrap capacitors, with linear edges | sizing part 2 and the ring's issue |
+| the ring's dynamics: the stage's rails are fitted at VOUT 1.0 V and 2 MHz, its edges linear | the stage bench at the worst point (The design point on the ring stage's phases) and the sizing issue on the tiles |
 | the gate clamps' own dynamics: each gate sits exactly at its clamp | the margin, from the comparison with ngspice |
 | the n-well's diode to the substrate, which neither the kit's models nor extraction carry | the junction goal of -0.3 V on every node with an n-type junction |
 | the loop: every figure is at full speed, 2 MHz | sizing part 2 |
