@@ -38,7 +38,7 @@ The stage has no deliberate asymmetry. From an exactly symmetric 0 V start its l
 
 ## Bench
 
-`benches/ring.sp` runs the netlisted ring with the design point's two rectifier cells as its load. Each cell has the flying capacitors, gate-coupling capacitors and switch sizes of `design/pump.toml`, the phase's bottom-plate capacitance and the flying node's parasitic from its `[ratios]`, all capacitors ideal, and VOUT held at 1.0 V by a source with 5 uA drawn from it. The phase's capacitor is the point's whole phase parasitic, which already counts the gate-coupling capacitors' series load, and the cell draws those capacitors too, so the bench carries about 0.07 pF of each phase's 2.1 pF load twice. The stage bench of the sizing (`benches/ring_stage.sp`) takes it out, and this bench keeps it until its next full run, so that its table stays comparable. VIN ramps from 0 V in 100 ns or 100 us, VDL is a source at 0 V, and no source touches the ring itself. The deck writes the phases and the VIN current to an ASCII raw file, and `pickup/ring/measure.py` reads it and gives the frequency, each phase's high and low level and 10-90% edges, the mean current from VIN, the phase between each stage's two outputs and the start time. Every figure is taken over the last 20 us of the run. The start time is the first time at which every phase swings at least 90% of its settled swing over one period, and only a ring that passes the boost and anti-phase checks has one. Any other ring reports an infinite start time.
+`benches/ring.sp` runs the netlisted ring with the design point's two rectifier cells as its load. Each cell has the flying capacitors, gate-coupling capacitors and switch sizes of `design/pump.toml`, the phase's bottom-plate capacitance and the flying node's parasitic from its `[ratios]`, all capacitors ideal, and VOUT held at 1.0 V by a source with 5 uA drawn from it. The phase's capacitor is the point's whole phase parasitic, which already counts the gate-coupling capacitors' series load, and the cell draws those capacitors too, so the bench carries about 0.07 pF of each phase's 2.1 pF load twice. The stage bench of the sizing (`benches/ring_stage.sp`) takes it out, and this bench keeps it until its next full run, so that its table stays comparable. Its 2 ns step is coarse for the fastest rings. On the currents bench (`doc/ring_currents.md`) a 0.5 ns step moved the delivered current by 5 to 10% against 2 ns, and 0.25 ns agreed with 0.5 ns within 2%, so the figures above 20 MHz here carry that much error. VIN ramps from 0 V in 100 ns or 100 us, VDL is a source at 0 V, and no source touches the ring itself. The deck writes the phases and the VIN current to an ASCII raw file, and `pickup/ring/measure.py` reads it and gives the frequency, each phase's high and low level and 10-90% edges, the mean current from VIN, the phase between each stage's two outputs and the start time. Every figure is taken over the last 20 us of the run. The start time is the first time at which every phase swings at least 90% of its settled swing over one period, and only a ring that passes the boost and anti-phase checks has one. Any other ring reports an infinite start time.
 
 | Check | Limit |
 |---|---|
