@@ -79,8 +79,8 @@ def design_point(path=POINT):
         raise BenchError(f"{path}: {error}") from None
 
 
-def deck(run, process, temperature, point=POINT, netlist=NETLIST):
-    """The deck text of one run."""
+def cell_fields(process, temperature, point=POINT, netlist=NETLIST):
+    """The fields every deck with the design point's rectifier cells shares, for one process."""
     settings, sizes, farads, ratios = design_point(point)
     if process not in FARADS:
         raise BenchError(f"no design point capacitors for process '{process}'")
@@ -95,17 +95,21 @@ def deck(run, process, temperature, point=POINT, netlist=NETLIST):
     output_device, _, output_length = settings["output_device"].rpartition("_l")
     if input_length != output_length:
         raise BenchError("the bench draws both switches at one length")
-    length = float(input_length.replace("p", "."))
-    values = dict(
+    return dict(
         section=process, temperature=f"{temperature:g}", netlist=str(netlist),
         bootstrap=farads[key]["bootstrap"], flying=farads[key]["flying"], node=ratios[key]["node_parasitic"],
         phase=ratios[key]["phase_parasitic"], output_coupling=farads[key]["output_coupling"],
         input_coupling=farads[key]["input_coupling"], input_device=input_device, output_device=output_device,
-        length=length,
+        length=float(input_length.replace("p", ".")),
         input_geometry=spice.geometry(sizes["input_width"], spice.fingers(sizes["input_width"])),
         output_geometry=spice.geometry(sizes["output_width"], spice.fingers(sizes["output_width"])),
-        single_geometry=spice.geometry(1.0, 1),
-        vin=run.vin, ramp=run.ramp, vdl=run.vdl, step=STEP, stop=run.stop, settle=run.stop - WINDOW)
+        single_geometry=spice.geometry(1.0, 1))
+
+
+def deck(run, process, temperature, point=POINT, netlist=NETLIST):
+    """The deck text of one run."""
+    values = cell_fields(process, temperature, point, netlist)
+    values.update(vin=run.vin, ramp=run.ramp, vdl=run.vdl, step=STEP, stop=run.stop, settle=run.stop - WINDOW)
     try:
         return spice.Deck(DECK.read_text()).substitute({key: spice.text(value) for key, value in values.items()})
     except (KeyError, ValueError) as error:

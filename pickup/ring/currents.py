@@ -257,31 +257,12 @@ def agree(waves, printed, moved, where):
 
 
 def deck(run, process, temperature, point=POINT, netlist=NETLIST):
-    """The deck text of one run, filled in as bench.deck fills benches/ring.sp."""
-    settings, sizes, farads, ratios = bench.design_point(point)
-    if process not in bench.FARADS:
-        raise CurrentsError(f"no design point capacitors for process '{process}'")
-    key = bench.FARADS[process]
-    if key not in farads or key not in ratios:
-        raise CurrentsError(f"{point} has no capacitors at {key}")
-    if settings.get("gating") != "coupled" or settings.get("stages") != 2:
-        raise CurrentsError(f"{point}: the deck draws two coupled-gating cells, the point has "
-                            f"{settings.get('stages')} stages and {settings.get('gating')} gating")
-    input_device, _, input_length = settings["input_device"].rpartition("_l")
-    output_device, _, output_length = settings["output_device"].rpartition("_l")
-    if input_length != output_length:
-        raise CurrentsError("the deck draws both switches at one length")
-    length = float(input_length.replace("p", "."))
-    values = dict(
-        section=process, temperature=f"{temperature:g}", netlist=str(netlist),
-        bootstrap=farads[key]["bootstrap"], flying=farads[key]["flying"], node=ratios[key]["node_parasitic"],
-        phase=ratios[key]["phase_parasitic"], output_coupling=farads[key]["output_coupling"],
-        input_coupling=farads[key]["input_coupling"], input_device=input_device, output_device=output_device,
-        length=length,
-        input_geometry=spice.geometry(sizes["input_width"], spice.fingers(sizes["input_width"])),
-        output_geometry=spice.geometry(sizes["output_width"], spice.fingers(sizes["output_width"])),
-        single_geometry=spice.geometry(1.0, 1),
-        vin=run.search.vin, ramp=RAMP, hold=HOLD, moved=run.moved, vdl=run.vdl, step=STEP, stop=run.stop)
+    """The deck text of one run, with the ring bench's cell fields."""
+    try:
+        values = bench.cell_fields(process, temperature, point, netlist)
+    except bench.BenchError as error:
+        raise CurrentsError(str(error)) from None
+    values.update(vin=run.search.vin, ramp=RAMP, hold=HOLD, moved=run.moved, vdl=run.vdl, step=STEP, stop=run.stop)
     try:
         return Deck(DECK.read_text()).substitute({key: spice.text(value) for key, value in values.items()})
     except (KeyError, ValueError) as error:
