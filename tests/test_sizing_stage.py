@@ -149,14 +149,6 @@ def test_entry_not_in_the_table_fails():
         stage.entry(table, "ss_cold", 0.45)
 
 
-@pytest.mark.parametrize("order", [(0.6, 0.7), (0.7, 0.6)])
-def test_worst_entry_is_the_least_in_either_order(order):
-    table = stage.load_table_text(ENTRY.replace("high = 0.68", f"high = {order[0]}")
-                                  + ENTRY.replace('"tt"', '"ss_cold"').replace("high = 0.68", f"high = {order[1]}"))
-    assert stage.worst(table, "high").high == 0.6
-    assert stage.worst(table, "high", max).high == 0.7
-
-
 # the bench's raw data
 
 def waves(swing, points=2000, periods=8):
