@@ -251,7 +251,7 @@ These are items 1 to 3 of the Review of the ring stage change, and S4, which we 
      - Pull-downs fifteen times wider put about 1.3 pF of gate on each phase. At 0.5 V and 5 uA the ring then draws 8.5 to 23 uA and efficiency falls to 21 to 29%, and at no load, ff, 85 C and 0.6 V the input current reaches 2.6 to 2.7 uA.
      - serious
      - The start has a path of its own that puts no gate on the phases and is off once the rails are boosted, and the main devices are sized for the boosted drive.
-     - The chosen stage keeps its core pull-down at 10 um on the phase. Its start comes from a latch between the core nodes, whose gates are on the core nodes and not on a phase, and from diode-connected pfets on the rails that are off once H stays above VIN and L below VSS. The latch is not switched off once the ring runs, so it draws current at every edge, and the ring's current from VIN is in ``doc/ring_bench.md`` for every corner. Whether that meets the efficiency and no-load budgets is the sizing's second part.
+     - The chosen stage keeps its core pull-down at 10 um on the phase. Its start comes from a latch between the core nodes, whose gates are on the core nodes and not on a phase, and from diode-connected pfets on the rails that are off once H stays above VIN and L below VSS. The latch is not switched off once the ring runs, so it draws current at every edge, and the ring's current from VIN is in ``doc/ring_bench.md`` for every corner. It does not meet them. With its cells the ring delivers at most 2.6 uA into 1.0 V at VIN 0.5 V, at 2 to 3% efficiency, and at ff, 85 C and 0.6 V it draws 239 uA where it delivers the no-load current, with its start devices costing under 1% of that (``doc/ring_currents.md``). The start path is not the cause. As VDL rises the ring loses its boost, at ff, 85 C before it slows at all, which we read as VDL starving the core node that kicks the rails, and that stands in ``signoff/pending`` as ``ring:frequency_control``.
    * - S3
      - At ss and -20 C a pfet_01v8 passes 0.64 pA/um at 0.45 V of drive, so a regular-threshold pull-up moves a core node's 3.2 pC in 1 to 5 ms an edge.
      - serious

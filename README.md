@@ -157,6 +157,8 @@ The ring's stage is drawn at schematic level in `xschem/ring_stage.sch`, and the
 
 From 0.45 V the chosen stage starts at tt, ss_hot and ff_hot, at 5.4 to 20 MHz with its phases from about -0.1 V to 0.55 V. At ss, -20 C it runs boosted but not in clean anti-phase, and at tt and ff with -20 C it does not start. One other stage we tried starts at ss, -20 C but not at tt or ff_hot, so the output row at that corner stands unmet in `signoff/pending`. `doc/ring.md` gives the figures, the thirteen stages tried and what the stage still needs. `make test` keeps one short start at ss, -20 C and 0.45 V as a listed miss.
 
+`build/venv/bin/python -m pickup.ring.currents` runs the ring with its cells at the efficiency and no-load points, finding VDL by bisection on the delivered current, and writes `doc/ring_currents.md` (about 40 minutes on 4 workers). Neither point meets the plan's budget, because the ring loses its boost as VDL rises (`doc/sizing.md`).
+
 ## Input pair
 
 The amplifier's PMOS input pair must keep its source below 0.9 V at ss and -20 C, or the amplifier loses its headroom at the lowest regulated VOUT (design review, M8). The bench `benches/diffpair_tail.sp` holds both PMOS pairs' gates at VREF = 0.5 V, their drains at 0.2 V and their wells at 0.92 V, and runs 10 nA, the amplifier's least bias, through each tail. The project's own row `pair_source` in `signoff/library.toml` holds the amplifier pair's `tail_v` at or below 0.9 V in every corner. It is not a row of the locked specification.
@@ -173,11 +175,11 @@ These figures come from `signoff run signoff/pump.toml` on the extracted cells. 
 
 | Folder | Holds |
 |---|---|
-| `pickup/` | `tech.py`, `draw.py`, `magic.py`, `netlist.py`, `checks.py`, `cells.py`, `capacitance.py`, `primitives/`, `tables/` (the C(V) and drain-current tables and their generators), `sizing/` (the rectifier's sizing model and its ngspice decks) and `ring/` (the ring bench and its measurement) |
+| `pickup/` | `tech.py`, `draw.py`, `magic.py`, `netlist.py`, `checks.py`, `cells.py`, `capacitance.py`, `primitives/`, `tables/` (the C(V) and drain-current tables and their generators), `sizing/` (the rectifier's sizing model and its ngspice decks) and `ring/` (the ring bench, its measurement and the currents bench) |
 | `design/` | the sizing's generated inputs and design point: `arrays.toml`, `margin.toml`, `pump.toml`, `stage.toml` and `real_phases.toml` |
 | `xschem/` | one schematic per cell |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `rules/` | our own rule decks, run by `make rules`: `capm.py` for capm.10 |
-| `benches/` | ngspice decks; `mim_stack_density.sp` measures the MIM alone and stacked, `diffpair_tail.sp` the input pairs' source voltage, the five `*_ac.sp` decks the capacitor arrays, `capacitor_density.py` their densities, `ring.sp` the ring with its load, `ring_stage.sp` one stage between two others with their cells, `ring_attempts/` the stages tried, and `start_devices_*.sp` two candidate start devices |
+| `benches/` | ngspice decks; `mim_stack_density.sp` measures the MIM alone and stacked, `diffpair_tail.sp` the input pairs' source voltage, the five `*_ac.sp` decks the capacitor arrays, `capacitor_density.py` their densities, `ring.sp` the ring with its load, `ring_currents.sp` the same with VDL moved after the start, `ring_stage.sp` one stage between two others with their cells, `ring_attempts/` the stages tried, and `start_devices_*.sp` two candidate start devices |
 | `tests/` | pytest, with our own inputs in `tests/cases/` and the faults' patches in `tests/faults/` |
-| `doc/` | `design_review.rst`, the project's table of the design review, `sizing.md`, the rectifier's sizing, `ring.md`, the ring's stage, and the generated tables `ring_bench.md` and `ring_attempts.md` |
+| `doc/` | `design_review.rst`, the project's table of the design review, `sizing.md`, the rectifier's sizing, `ring.md`, the ring's stage, and the generated tables `ring_bench.md`, `ring_attempts.md` and `ring_currents.md` |

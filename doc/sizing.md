@@ -91,9 +91,9 @@ With the plan's values (H0 = VIN, L0 = 0, A = VIN) the swing is (3·VIN·Cb - 2q
 
 ### Stage table
 
-`benches/ring_stage.sp` runs one ring stage between two others, each driving one of the design point's rectifier cells with ideal capacitors, VOUT held at 1.0 V by a source, and the first stage driven from -VIN to 2·VIN at 2 MHz. The middle stage's cell delivers into a source of its own, so its current is measured alone. `python -m pickup.sizing.stage` runs it at every corner of the specification at VIN 0.45 V and 0.6 V and writes `design/stage.toml`. Each entry holds the phase's settled levels (read at the moments its input crosses its middle, just before the phase moves), its 10-90% edges, the packet (the flying capacitor's charge change over one high half), the stage's current from VIN and the cell's delivered current.
+`benches/ring_stage.sp` runs one ring stage between two others, each driving one of the design point's rectifier cells with ideal capacitors, VOUT held at 1.0 V by a source, and the first stage driven from -VIN to 2·VIN at 2 MHz. The middle stage's cell delivers into a source of its own, so its current is measured alone. `python -m pickup.sizing.stage` runs it at every corner of the specification at VIN 0.45 V and 0.6 V and writes `design/stage.toml`, which took 198 s on 3 workers at commit 8c8e8fd. Each entry holds the phase's settled levels (read at the moments its input crosses its middle, just before the phase moves), its 10-90% edges, the packet (the flying capacitor's charge change over one high half), the stage's current from VIN and the cell's delivered current.
 
-The plan's formula with the measured packet against the simulated levels, from `design/stage.toml` as listed in `design/real_phases.toml`:
+The plan's formula with the measured packet against the simulated levels, as `design/real_phases.toml` lists them from that table:
 
 | Corner | VIN, V | Simulated levels, V | Swing, V | Plan's formula, V | Swing, V | Formula over simulation | Packet, pC | Edge, ns |
 |---|---|---|---|---|---|---|---|---|
@@ -112,13 +112,13 @@ The plan's formula with the measured packet against the simulated levels, from `
 | ff_hot | 0.45 | -0.148 to 0.668 | 0.816 | -0.242 to 0.692 | 0.933 | +14.4% | 0.70 | 9.8 |
 | ff_hot | 0.6 | -0.135 to 0.817 | 0.952 | -0.241 to 0.841 | 1.083 | +13.7% | 1.37 | 8.0 |
 
-The edge is the linear edge whose 10-90% time is the mean of the measured rise and fall. The formula holds the swing within 4% at eleven of the fourteen points. At ff, 85 C the low level sits 0.09 to 0.11 V above it, because the rails leak at that corner, and at ss, -20 C and 0.45 V the stage's core node no longer completes its swing in a half period (0.34 V of VIN's 0.45 V), so the formula is 9% high. The swing at the worst point is 0.87 V, inside the 0.78 to 0.91 V of the design review's hand analysis (Review of the ring stage change, item 1), and 0.48 V less than the ideal driver's 1.35 V.
+The edge is the linear edge whose 10-90% time is the mean of the measured rise and fall. The formula holds the swing within 4% at eleven of the fourteen points. At ff, 85 C the low level sits 0.09 to 0.11 V above it, which we put down to leakage in the rails' devices at that corner. At ss, -20 C and 0.45 V the stage's edges take 57 and 111 ns against 5 and 18 ns at tt, and the formula is 9% high. The swing at the worst point is 0.87 V, inside the 0.78 to 0.91 V of the design review's hand analysis (Review of the ring stage change, item 1), and 0.48 V less than the ideal driver's 1.35 V.
 
 The packet model takes the stage from this table. Each edge joins the phase to the other rail and kicks it, spread over the measured edge, and the bootstrap capacitor's charge carries over from edge to edge, so the sag under the packet is kept. The gate clamps catch at the phase's own extremes of the last period. The rails H0 and L0 are fitted to each entry, so that with a full VIN kick the model gives the measured levels at the measured packet. They stand for the incomplete precharge and core swing, and the charge sharing gives the swing at any other packet. Held out at tt, VIN 0.45 V and VOUT 1.3 V, where the packet is 0.39 pC instead of 0.72 pC, the fitted model gives the simulated levels within 20 mV (`tests/test_sizing_stage.py`). `design.Group` now takes the stage's phases by default, so the next search runs on them. The start from 0 V and the edge study keep the driver, since the table holds only settled levels at one edge.
 
 ### Output at the design point
 
-`python -m pickup.sizing.real` runs the packet model at the design point's sizes on the stage's phases, at 2 MHz and, at the worst point, at the ring's own full-speed frequency there. It writes `design/real_phases.toml`.
+`python -m pickup.sizing.real` runs the packet model at the design point's sizes on the stage's phases, at 2 MHz and, at the worst point, at the ring's own full-speed frequency there. It writes `design/real_phases.toml`, which took 164 s on 3 workers at commit 11c5ec7, and every figure of this section up to the ring's current comes from that file.
 
 | Corner | VOUT at 5 uA, VIN 0.45 V | VOUT at 5 uA, VIN 0.6 V | R_out at 0.45 V |
 |---|---|---|---|
@@ -136,6 +136,22 @@ The stage bench gives a second figure at the worst point. The middle stage's cel
 | packet model, uA | 5.42 | 4.90 | 4.38 | 3.84 | 3.28 | 2.69 |
 
 On transistors the pump supplies at most 2.56 uA at ss/-20 C and 0.45 V, so at 5 uA it has no operating point at all. The model agrees within 10% at 1.0 V, where its rails were fitted, and is optimistic from 0.9 V down, by 28% there and a factor of six at 0.5 V. There the heavier packet stops the stage's core node short and the phase loses its low level (at VOUT 0.6 V the core node swings 0.11 V and the phase sits from 0.25 V to 0.61 V, against 0.34 V and -0.20 V to 0.67 V at 1.0 V, `design/real_phases.toml`), which fitted rails cannot follow. Both figures put the worst point far under the row. The model's error at low VOUT is listed as `miss:sizing:stage_model_ss_cold` and kept as a failing case in `tests/test_sizing_stage.py`.
+
+### The ring's current
+
+The efficiency and no-load rows need the ring's current from VIN at the frequency the loop would hold. `python -m pickup.ring.currents` runs the full ring of `xschem/ring.sch` with the design point's two cells, VOUT held at 1.0 V, the ring and the cells' input switches on separate VIN sources, and VDL moved after the start. It finds VDL by bisection on the delivered current and also runs fixed VDL values past the crossing. It writes `doc/ring_currents.md`, which took 2,637 s in 40 runs on 4 workers at commit 051934e.
+
+| Point | Corner | VDL, V | Frequency, MHz | Ring from VIN, uA | Delivered, uA | Efficiency | Plan's budget |
+|---|---|---|---|---|---|---|---|
+| VIN 0.5 V, 5 uA asked | tt | 0 | 11.72 | 44.3 | 0.45 | 2.0% | 3.8 uA for the ring, 36% |
+| | ss_cold | 0 | 3.10 | 10.3 | 0.13 | 2.5% | |
+| | ff_hot | 0 | 34.81 | 163.9 | 2.59 | 3.1% | |
+| VIN 0.6 V, no load (0.275 uA), start path on | ff_hot | 0.405 | 57.14 | 238.9 | 0.27 | | 0.3 uA for the running ring and 0.4 uA of leakage, 1.8 uA in all |
+| the same, start path off | ff_hot | 0.407 | 56.49 | 237.4 | 0.28 | | |
+
+Neither point is anywhere near its budget. At 0.5 V the ring never delivers 5 uA. Even at full speed its phases swing only 0.68 V at tt, against 0.88 V from the same stage at 2 MHz, which we take to be the stage running out of time at 11.7 MHz, and slowing it through VDL makes the swing smaller still. At tt and VDL 0.2 V it runs at 2.1 MHz, out of anti-phase with its low level at +0.065 V, draws 27.8 uA and delivers 5 nA. At ff, 85 C and 0.6 V the pump comes down to its no-load current at VDL 0.405 V only because the phases' low level has risen to 0.12 V, while the ring still runs at 57 MHz and draws 239 uA. Slowed further, with VDL from 0.45 V to 0.55 V, it runs at 3.6 down to 0.15 MHz, out of anti-phase or unboosted, and still draws 172 down to 73 uA while it delivers nothing. The start devices cost under 1% of it. VDL starves the core's rise and the latch's pull-up, which both move the core node that kicks the rails, and we read the lost boost as that. We have not yet traced where the current of a starved ring goes.
+
+The stage bench shows what the same stage gives when its inputs arrive at 2 MHz with full swing. At tt and VIN 0.45 V each stage draws 11.4 uA and its cell delivers 2.49 uA into 1.0 V (`design/stage.toml`), so two stages would deliver 5.0 uA at about 40% efficiency, taking the input switches' current equal to the delivered current as the currents bench finds it. So we see the limit in the ring's frequency control rather than in the stage, since the control cannot hold the stage at a moderate frequency without taking its swing away. The ring's sizing (sizing part 2) has to give the ring a frequency control that keeps the boost, and the ring's layout issue draws it.
 
 The whole search runs again on these phases in the sizing issue on the tiles. What it can buy back is swing, through larger bootstrap capacitors against the phase's load, and drive, through a ring that is faster at ss/-20 C than 1.1 MHz. The stage table is measured at 2 MHz, so a search that moves the frequency far from it needs the table measured again there.
 
