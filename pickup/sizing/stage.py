@@ -21,15 +21,12 @@ from ..tables.generate import Deck, SimulationError, library, ngspice
 from . import devices as tables
 from . import spice
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT, NETLIST, POINT = bench.ROOT, bench.NETLIST, bench.POINT
 DECK = ROOT / "benches" / "ring_stage.sp"
-NETLIST = ROOT / "build" / "netlist" / "ring.spice"
-POINT = ROOT / "design" / "pump.toml"
 TABLE = ROOT / "design" / "stage.toml"
-LIMITS = ROOT / "signoff" / "pump_full.limits.toml"
 COMMAND = "build/venv/bin/python -m pickup.sizing.stage"
 # the design point's capacitors and the device tables are given at one temperature a process
-SIZING_CORNER = {"tt": "tt_27", "ss": "ss_-20", "ff": "ff_85"}
+SIZING_CORNER = bench.FARADS
 # and the stage table's corner that stands for each
 STAGE_CORNER = {"tt_27": "tt", "ss_-20": "ss_cold", "ff_85": "ff_hot"}
 INPUTS = (0.45, 0.6)
@@ -117,10 +114,9 @@ def device_load(corner, devices=None):
 
 def point(path=POINT):
     try:
-        values = tomllib.loads(Path(path).read_text())
-        return values["point"], values["sizes"], values["farads"], values["ratios"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise StageError(f"{path}: {error}") from None
+        return bench.design_point(path)
+    except bench.BenchError as error:
+        raise StageError(str(error)) from None
 
 
 def phase_load(corner, devices=None, path=POINT):
@@ -134,15 +130,11 @@ def phase_load(corner, devices=None, path=POINT):
 
 # bench
 
-def corners(path=LIMITS):
+def corners():
     try:
-        table = tomllib.loads(Path(path).read_text())
-        found = {corner["name"]: (corner["process"], float(corner["temp"])) for corner in table["corner"]}
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise StageError(f"{path}: {error}") from None
-    if not found:
-        raise StageError(f"{path} lists no corners")
-    return found
+        return bench.corners()
+    except bench.BenchError as error:
+        raise StageError(str(error)) from None
 
 
 def deck(process, temperature, vin, frequency=FREQUENCY, netlist=NETLIST, path=POINT, vout=VOUT):
