@@ -150,9 +150,14 @@ def cell_of(group, sizes, corner, halved=False, vin=None):
         return cell
     if vin is None or numpy.ndim(vin) != 0:
         raise DesignError("a cell on the stage's phases needs one VIN")
-    entry = stage.entry(stage.committed(), stage.corner_of(corner), float(vin))
+    return on_stage(cell, corner, stage.entry(stage.committed(), stage.corner_of(corner), float(vin)))
+
+
+def on_stage(cell, corner, entry):
+    """The cell with its phases from a stage table entry: the fitted rails, a full VIN kick, the measured edge,
+    and the stages' devices on each phase."""
     high, low = entry.rails()
-    return replace(cell, phase=phase + stage.device_load(corner), stage=True, high=high / entry.vin,
+    return replace(cell, phase=cell.phase + stage.device_load(corner), stage=True, high=high / entry.vin,
                    low=low / entry.vin, core=1.0, edge=entry.edge)
 
 

@@ -18,8 +18,7 @@ from . import design, stage
 from .cell import simulate
 from .point import chosen, text, key
 
-ROOT = Path(__file__).resolve().parents[2]
-POINT = ROOT / "design" / "pump.toml"
+ROOT, POINT = bench.ROOT, bench.POINT
 OUTPUT = ROOT / "design" / "real_phases.toml"
 COMMAND = "build/venv/bin/python -m pickup.sizing.real"
 INPUTS = (0.45, 0.6)
@@ -40,19 +39,11 @@ class RealError(ValueError):
     pass
 
 
-def stage_cell(group, sizes, corner, entry, frequency):
-    """The design point's cell with its phases from the stage: the fitted rails, a full VIN kick and the
-    measured edges, and the stages' devices on each phase."""
-    cell = design.cell_of(replace(group, frequency=frequency, stage_phases=False), sizes, corner)
-    high, low = entry.rails()
-    return replace(cell, phase=entry.parasitic, stage=True, high=high / entry.vin, low=low / entry.vin, core=1.0,
-                   edge=entry.edge)
-
-
 def currents(group, sizes, corner, entry, frequency, points=POINTS):
     """The pump's output current at each held VOUT point, and the first phase's range at each."""
     count = len(points)
-    cell = stage_cell(group, sizes.repeat(count), corner, entry, frequency)
+    driven = design.cell_of(replace(group, frequency=frequency, stage_phases=False), sizes.repeat(count), corner)
+    cell = design.on_stage(driven, corner, entry)
     run = simulate(cell, corner, entry.vin, numpy.asarray(points, dtype=float), PERIODS, STEPS)
     if not numpy.all(run.resolved):
         raise RealError(f"the packet model did not resolve at {corner}, {entry.vin:g} V, {frequency:g} Hz")
