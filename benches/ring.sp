@@ -46,7 +46,7 @@ set filetype=ascii
 tran @step @stop 0 @step
 meas tran vdl_current avg i(vdl) from=@settle
 echo figure vdl_current $&vdl_current
-write ring.raw v(p1) v(n1) v(p2) v(n2) i(vin)
+write ring.raw v(p1) v(n1) v(p2) v(n2) i(vin)@well
 quit
 .endc
 .end

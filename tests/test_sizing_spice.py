@@ -64,6 +64,21 @@ def test_error_on_stderr_fails_despite_exit_0(tmp_path, monkeypatch):
         spice.reverse("ff_85", "pfet_01v8", 1, 0.35, 1.0, 0.45, 1.0, 1.0)
 
 
+def test_gmin_stepping_notes_pass(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Doing analysis at TEMP = 85.000000'\necho 'figure current 1e-6'\n"
+                 "echo 'Note: Starting dynamic gmin stepping' >&2\n"
+                 "echo 'Note: Dynamic gmin stepping completed' >&2\nexit 0")
+    assert spice.reverse("ff_85", "pfet_01v8", 1, 0.35, 1.0, 0.45, 1.0, 1.0) == pytest.approx(1e-6)
+
+
+def test_failed_gmin_stepping_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Doing analysis at TEMP = 85.000000'\necho 'figure current 1e-6'\n"
+                 "echo 'Note: Starting dynamic gmin stepping' >&2\n"
+                 "echo 'Warning: Dynamic gmin stepping failed' >&2\nexit 0")
+    with pytest.raises(SimulationError, match="gmin stepping failed"):
+        spice.reverse("ff_85", "pfet_01v8", 1, 0.35, 1.0, 0.45, 1.0, 1.0)
+
+
 def test_exit_status_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'Doing analysis at TEMP = 85.000000'\necho 'figure current 1e-6'\nexit 1")
     with pytest.raises(SimulationError, match="ngspice exited 1"):

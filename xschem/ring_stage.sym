@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 80 80 80 {}
-L 4 -80 -20 -80 80 {}
-L 4 80 -20 80 80 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -20 -80 140 {}
+L 4 80 -20 80 140 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=INP dir=inout}
 L 4 -100 0 -80 0 {}
 T {INP} -75 -4 0 0 0.2 0.2 {}
@@ -32,5 +32,17 @@ T {VDL} 75 16 0 1 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
 L 4 80 40 100 40 {}
 T {VSS} 75 36 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=PW dir=inout}
+L 4 80 60 100 60 {}
+T {PW} 75 56 0 1 0.2 0.2 {}
+B 5 97.5 77.5 102.5 82.5 {name=DET dir=inout}
+L 4 80 80 100 80 {}
+T {DET} 75 76 0 1 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=START dir=inout}
+L 4 80 100 100 100 {}
+T {START} 75 96 0 1 0.2 0.2 {}
+B 5 97.5 117.5 102.5 122.5 {name=RUN dir=inout}
+L 4 80 120 100 120 {}
+T {RUN} 75 116 0 1 0.2 0.2 {}
 T {@symname} -60 -40 0 0 0.25 0.25 {}
-T {@name} -60 85 0 0 0.2 0.2 {}
+T {@name} -60 145 0 0 0.2 0.2 {}

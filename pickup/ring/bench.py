@@ -1,6 +1,7 @@
 """The ring bench: starts and full-speed runs of the ring with the design point's rectifier as its load."""
 
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -106,10 +107,29 @@ def cell_fields(process, temperature, point=POINT, netlist=NETLIST):
         single_geometry=spice.geometry(1.0, 1))
 
 
+def start_path(netlist):
+    """Whether the ring subcircuit of the netlist has the start path's p-well, net PW."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"{netlist}: {error}") from None
+    inside = False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "ring"]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            return False
+        elif inside and fields and not line.startswith("*") and "PW" in fields[1:]:
+            return True
+    return False
+
+
 def deck(run, process, temperature, point=POINT, netlist=NETLIST):
     """The deck text of one run."""
     values = cell_fields(process, temperature, point, netlist)
-    values.update(vin=run.vin, ramp=run.ramp, vdl=run.vdl, step=STEP, stop=run.stop, settle=run.stop - WINDOW)
+    values.update(vin=run.vin, ramp=run.ramp, vdl=run.vdl, step=STEP, stop=run.stop, settle=run.stop - WINDOW,
+                  well=" " + measure.WELL[0] if start_path(netlist) else "")
     try:
         return spice.Deck(DECK.read_text()).substitute({key: spice.text(value) for key, value in values.items()})
     except (KeyError, ValueError) as error:
@@ -138,7 +158,11 @@ def simulate(run, table, folder, netlist=NETLIST):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(deck(run, process, temperature, netlist=netlist))
     output = spice.ngspice(path, f"on {run.name}")
-    found = measure.figures(measure.read(path.parent / "ring.raw"), run.vin, run.stop - WINDOW)
+    well = start_path(netlist)
+    waves = measure.read(path.parent / "ring.raw", measure.VARIABLES + ((measure.WELL,) if well else ()))
+    found = measure.figures(waves, run.vin, run.stop - WINDOW)
+    # the start path's release, nan for a ring without one
+    found["release"] = measure.release(waves["time"], waves[measure.WELL[0]]) if well else math.nan
     # the source's current into VDL is what the pull-down and the delay devices' gates draw
     found["vdl_current"] = -vdl_current(output, run.name)
     return found, measure.judge(found, run.vin)
@@ -160,6 +184,14 @@ def microseconds(value):
     return "no start" if value == float("inf") else f"{value * 1e6:.1f}"
 
 
+def released(value):
+    if math.isnan(value):
+        return "no start path"
+    if value == math.inf:
+        return "held"
+    return f"{value * 1e6:.1f}"
+
+
 def nanoseconds(value):
     return "none" if value == float("inf") else f"{value * 1e9:.1f}"
 
@@ -172,13 +204,13 @@ def row(run, found, checks):
             f"| {min(found['high_' + name] for name in phases):.3f} | {max(found['low_' + name] for name in phases):.3f} "
             f"| {nanoseconds(found['rise_p1'])} | {nanoseconds(found['fall_p1'])} "
             f"| {found['current'] * 1e6:.2f} | {found['phase1']:.0f} | {found['phase2']:.0f} "
-            f"| {found['vdl_current'] * 1e9:.2f} | {', '.join(failed) or 'none'} |")
+            f"| {found['vdl_current'] * 1e9:.2f} | {released(found['release'])} | {', '.join(failed) or 'none'} |")
 
 
 HEADER = ("| Corner | VIN, V | Ramp, us | VDL, V | Start, us | Frequency, MHz | Lowest high, V | Highest low, V "
           "| Rise of P1, ns | Fall of P1, ns | Current from VIN, uA | Phase 1, deg | Phase 2, deg "
-          "| Current into VDL, nA | Checks failed |\n"
-          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+          "| Current into VDL, nA | Release, us | Checks failed |\n"
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
 
 
 def commit():

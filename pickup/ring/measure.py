@@ -12,6 +12,10 @@ from ..capacitance import NUMBER
 PHASES = ("p1", "n1", "p2", "n2")
 VARIABLES = (("time", "time"), ("v(p1)", "voltage"), ("v(n1)", "voltage"), ("v(p2)", "voltage"),
              ("v(n2)", "voltage"), ("i(vin)", "current"))
+# the start path's p-well, written by the bench for a ring that has one
+WELL = ("v(xring.pw)", "voltage")
+# the p-well counts as released below this
+RELEASED = 0.05
 HEADER = ("Title", "Date", "Command", "Plotname", "Flags", "No. Variables", "No. Points")
 LEAST_POINTS = 100
 # a period's swing that counts as started, as a fraction of the settled swing
@@ -50,8 +54,8 @@ def header(lines, where):
     return count(values["No. Variables"], "variable count", where), count(values["No. Points"], "point count", where)
 
 
-def variables(lines, variable_count, where):
-    """The listed variables' names, held to VARIABLES."""
+def variables(lines, variable_count, where, expected=VARIABLES):
+    """The listed variables' names, held to expected."""
     listed = []
     for index, line in enumerate(lines):
         if line.strip() == "Values:":
@@ -64,9 +68,9 @@ def variables(lines, variable_count, where):
         raise MeasureError(f"{where}: no 'Values:' line")
     if len(listed) != variable_count:
         raise MeasureError(f"{where}: the header says {variable_count} variables and lists {len(listed)}")
-    if tuple(listed) != VARIABLES:
+    if tuple(listed) != tuple(expected):
         raise MeasureError(f"{where}: the variables are {', '.join(name for name, _ in listed)}, not "
-                           f"{', '.join(name for name, _ in VARIABLES)} with their types")
+                           f"{', '.join(name for name, _ in expected)} with their types")
     return [name for name, _ in listed]
 
 
@@ -76,7 +80,7 @@ def number(text, where):
     return float(text)
 
 
-def read(path):
+def read(path, expected=VARIABLES):
     """The raw file's waves, keyed by variable name."""
     path = Path(path)
     where = str(path)
@@ -87,7 +91,7 @@ def read(path):
     variable_count, point_count = header(lines, where)
     if len(lines) == len(HEADER) or lines[len(HEADER)].strip() != "Variables:":
         raise MeasureError(f"{where}: no 'Variables:' line after the header")
-    names = variables(lines[len(HEADER) + 1:], variable_count, where)
+    names = variables(lines[len(HEADER) + 1:], variable_count, where, expected)
     if not point_count:
         raise MeasureError(f"{where}: the header says the file holds no points")
 
@@ -237,6 +241,19 @@ def figures(waves, vin, settle):
     else:
         found["start"] = math.inf
     return found
+
+
+def release(time, well):
+    """Time from which the p-well stays below RELEASED to the end: 0 if it never rose above, inf if it ends above."""
+    if len(time) != len(well) or not len(time):
+        raise MeasureError("the p-well's wave does not match the time points")
+    if well[-1] >= RELEASED:
+        return math.inf
+    above = numpy.flatnonzero(well >= RELEASED)
+    if not len(above):
+        return 0.0
+    last = int(above[-1])
+    return float(at(time, well, last, RELEASED))
 
 
 def judge(found, vin):

@@ -60,6 +60,9 @@ def number(text, where):
     return float(text)
 
 
+BENIGN = {"Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"}
+
+
 def ngspice(path, what):
     """ngspice's printout of the deck at path, run in its folder, with the log kept beside it."""
     path = Path(path)
@@ -72,9 +75,11 @@ def ngspice(path, what):
     except FileNotFoundError:
         raise SimulationError("ngspice is not on the PATH") from None
     path.with_suffix(".log").write_text(result.stdout + result.stderr)
-    # ngspice reports an error in its control section on stderr and still exits 0
-    if result.returncode != 0 or result.stderr.strip():
-        problem = (result.stderr.strip() or result.stdout.strip()).splitlines()[-5:]
+    # ngspice reports an error in its control section on stderr and still exits 0. It also writes the notes of a
+    # gmin stepping that found the operating point there, which are no error.
+    remarks = [line for line in result.stderr.splitlines() if line.strip() and line.strip() not in BENIGN]
+    if result.returncode != 0 or remarks:
+        problem = ("\n".join(remarks) or result.stdout.strip()).splitlines()[-5:]
         raise SimulationError(f"ngspice exited {result.returncode} {what}: " + " / ".join(problem))
     return result.stdout
 
