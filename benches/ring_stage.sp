@@ -39,9 +39,10 @@ Vrectifier vin_cells 0 pwl(0 0 @ramp @vin)
 Vdl vdl 0 dc 0
 Vin_p in_p 0 pulse(@low @high @delay @edge @edge @width @period)
 Vin_n in_n 0 pulse(@high @low @delay @edge @edge @width @period)
-X1 in_p in_n p1 n1 vin vdl 0 ring_stage
-X2 p1 n1 p2 n2 vin_stage vdl 0 ring_stage
-X3 p2 n2 p3 n3 vin vdl 0 ring_stage
+* every stage runs as after the start path's release: p-well and START at VSS, DET and RUN at VIN
+X1 in_p in_n p1 n1 vin vdl 0 0 vin 0 vin ring_stage
+X2 p1 n1 p2 n2 vin_stage vdl 0 0 vin_stage 0 vin_stage ring_stage
+X3 p2 n2 p3 n3 vin vdl 0 0 vin 0 vin ring_stage
 Xcell1 p1 n1 vin_cells vout cell
 Xcell2 p2 n2 vin_cells vout_measured cell
 Xcell3 p3 n3 vin_cells vout cell

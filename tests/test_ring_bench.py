@@ -122,3 +122,45 @@ def test_ring_starts_at_ss_cold(tmp_path):
     failed = [name for name, _, _, passed in checks if not passed]
     assert not failed, f"{failed}; start {found['start']} s, frequency {found['frequency']:g} Hz"
     assert math.isfinite(found["start"])
+
+
+def start_devices():
+    """The start detector's pfet in the stage and its hold in the ring, from the netlisted schematic."""
+    from pickup import netlist
+    # the parser refuses the stage's ideal bootstrap capacitors, which the layout replaces with tiles
+    text = "".join(line for line in bench.NETLIST.read_text().splitlines(keepends=True) if not line.startswith("C_"))
+    cells = netlist.parse(text, bench.NETLIST)
+    stage = {item.name: item for item in netlist.transistors(cells["ring_stage"])}
+    ring = cells["ring"]
+    ring.instances = [item for item in ring.instances if item.device is not None]
+    ring = {item.name: item for item in netlist.transistors(ring)}
+    return stage["XM_detect_p"], ring["XM_detect_hold"]
+
+
+def test_start_detector_releases_where_the_hand_calculation_says(tmp_path):
+    # The detector pulls DET up from a high rail with its gate on the twin half's low rail, and the hold pulls it
+    # down while START is at VIN. We sweep the rail difference at tt and find where DET reaches 0.2 V, near the
+    # start inverter's trip. By hand, the difference is where the two currents meet: the hold from the device
+    # table's nfet_01v8_lvt at L 1 um (106 nA/um at 0.45 V, tt) scaled to its length, the detector from our
+    # pfet_01v8 table at L 0.35 um scaled to its length.
+    from pickup.sizing import devices
+    detector, hold = start_devices()
+    assert (detector.model, detector.gate, detector.drain) == ("pfet_01v8", "LN", "DET")
+    assert (hold.model, hold.gate, hold.drain) == ("nfet_01v8_lvt", "START", "DET")
+    held = 106e-9 * hold.width / hold.length
+    table = devices.load("pfet_01v8_l0p35")
+    differences = [0.4 + 0.005 * step for step in range(121)]
+    pulled = [detector.width * 0.35 / detector.length * float(table.forward("tt_27", difference, difference - 0.2,
+                                                                                 0.0)) for difference in differences]
+    by_hand = next(difference for difference, current in zip(differences, pulled) if current >= held)
+    deck = (f"* start detector against its hold\n.lib {spice.library()} tt\n.temp 27\n"
+            "Vrail rail 0 0.5\nVstart start 0 0.45\n"
+            f"Xdetect det 0 rail rail sky130_fd_pr__{detector.model} L={detector.length:g} W={detector.width:g} nf=1\n"
+            f"Xhold det start 0 0 sky130_fd_pr__{hold.model} L={hold.length:g} W={hold.width:g} nf=1\n"
+            ".control\ndc Vrail 0.3 1.2 0.005\nmeas dc level when v(det)=0.2 rise=1\necho figure level $&level\n"
+            ".endc\n.end\n")
+    path = tmp_path / "detector.sp"
+    path.write_text(deck)
+    output = spice.ngspice(path, "on the detector")
+    level = float(next(line.split()[2] for line in output.splitlines() if line.startswith("figure level")))
+    assert level == pytest.approx(by_hand, rel=0.15)

@@ -115,32 +115,6 @@ def test_bisection_says_so_when_the_slowest_ring_still_delivers_too_much():
     assert "over the target at VDL = 0.8 V" in outcome.note
 
 
-def test_removes_exactly_the_start_devices():
-    # the stage is one subcircuit instantiated twice, so four lines hold the eight devices
-    text = currents.NETLIST.read_text()
-    stripped, devices = currents.without_start_path(text)
-    assert devices == 8
-    lines, kept = text.splitlines(keepends=True), stripped.splitlines(keepends=True)
-    gone = [line for line in lines if line.split() and line.split()[0] in currents.START_DEVICES]
-    assert len(gone) == 4
-    assert len(lines) - len(kept) == 4
-    assert kept == [line for line in lines if line not in gone]
-    assert "XM_start" not in stripped
-
-
-def test_refuses_a_netlist_without_its_start_devices():
-    stripped, _ = currents.without_start_path(currents.NETLIST.read_text())
-    with pytest.raises(CurrentsError, match="start devices are none"):
-        currents.without_start_path(stripped)
-
-
-def test_refuses_a_netlist_with_one_start_device_missing():
-    text = "".join(line for line in currents.NETLIST.read_text().splitlines(keepends=True)
-                   if not line.startswith("XM_start_low_n "))
-    with pytest.raises(CurrentsError, match="not XM_start_high_p"):
-        currents.without_start_path(text)
-
-
 def test_deck_takes_two_vin_sources_and_moves_vdl(tmp_path):
     plan = currents.SEARCHES[0]
     netlist = tmp_path / "ring.spice"
@@ -196,15 +170,15 @@ def test_a_ring_too_slow_for_its_window_is_not_complete():
 
 
 def test_figures_of_a_real_run_agree_with_a_second_calculation(tmp_path, monkeypatch):
-    # one short run at tt with VDL at 0 V, where the ring starts in about 1.3 us and runs near 12 MHz, with the
-    # bench's coarser step, which is enough to hold the figures to their own second calculation
-    monkeypatch.setattr(currents, "STEP", 2e-9)
-    monkeypatch.setattr(currents, "HOLD", 2e-6)
+    # one short run at tt with VDL at 0 V, where the ring starts in about 2.5 us, releases its start path near 5 us
+    # and runs near 1.5 MHz, with the bench's coarser step, which is enough to hold the figures to their own second
+    # calculation
+    monkeypatch.setattr(currents, "HOLD", 8e-6)
     monkeypatch.setattr(currents, "MOVE", 1e-6)
     monkeypatch.setattr(currents, "SETTLE", 2e-6)
     plan = currents.SEARCHES[0]
     assert plan.corner == "tt" and plan.vin == 0.5
-    run = currents.Run(plan, 0.0, 5e-6)
+    run = currents.Run(plan, 0.0, 24e-6, 2e-9)
     runner = currents.Runner(tmp_path, 1, CORNERS)
     waves, printed = runner.waves(run)
     found = currents.figures(waves, plan.vin, 0.0, run.moved)
@@ -227,7 +201,23 @@ def test_sweep_rows_of_a_slow_ring_and_of_a_failed_run():
     plan = currents.SWEEPS[1][0]
     slow = currents.Figures(vdl=0.55, ring=73e-6, switches=-6e-9, delivered=0.0, vdl_current=9e-9, vin=0.6,
                             complete=False)
-    row = currents.sweep_row(plan, slow)
-    assert "| 0.55 | none | 73.000 |" in row and row.count("|") == 11
-    failed = currents.sweep_row(plan, "ngspice exited 1")
-    assert "failed: ngspice exited 1" in failed and failed.count("|") == 11
+    row = currents.sweep_row(plan, 2e-9, slow)
+    assert "| 0.55 | 2 | none | 73.000 |" in row and row.count("|") == 12
+    failed = currents.sweep_row(plan, 2e-9, "ngspice exited 1")
+    assert "failed: ngspice exited 1" in failed and failed.count("|") == 12
+
+
+def test_frequency_holds_at_a_four_times_finer_step(tmp_path, monkeypatch):
+    # one point of the tt sweep at the sweeps' step and at a quarter of it, each run short
+    monkeypatch.setattr(currents, "HOLD", 8e-6)
+    monkeypatch.setattr(currents, "MOVE", 1e-6)
+    monkeypatch.setattr(currents, "SETTLE", 2e-6)
+    plan, values = currents.SWEEPS[currents.STEP_CHECK[0]]
+    vdl = values[currents.STEP_CHECK[1]]
+    runner = currents.Runner(tmp_path, 2, CORNERS)
+    found = {}
+    for step in (currents.SWEEP_STEP, currents.SWEEP_STEP / 4):
+        run = currents.Run(plan, vdl, 24e-6, step)
+        found[step] = currents.figures(runner.waves(run)[0], plan.vin, vdl, run.moved)
+        assert found[step].complete and found[step].frequency > 0
+    assert found[currents.SWEEP_STEP].frequency == pytest.approx(found[currents.SWEEP_STEP / 4].frequency, rel=0.05)

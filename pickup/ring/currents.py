@@ -45,8 +45,6 @@ MIDPOINTS = 10       # bisection runs after the bracket's two ends
 HEADROOM = 0.3       # V, the bracket's top above VIN
 # ngspice's means and the file's must agree to this fraction of the current's mean magnitude
 AGREEMENT = 1e-3
-START_DEVICES = ("XM_start_high_p", "XM_start_high_n", "XM_start_low_p", "XM_start_low_n")
-STAGE = "ring_stage"
 COLUMNS = ("time", "v(p1)", "v(n1)", "v(p2)", "v(n2)", "i(vin)", "i(vin_switches)", "i(vout)", "i(vdl)")
 FIGURES = ("ring_mean", "switches_mean", "delivered_mean")
 
@@ -61,7 +59,6 @@ class Search:
     corner: str
     vin: float
     target: float        # A, delivered into the VOUT source
-    start_path: bool
 
     @property
     def top(self):
@@ -69,18 +66,20 @@ class Search:
 
 
 SEARCHES = (
-    Search("efficiency_tt", "tt", 0.5, 5e-6, True),
-    Search("efficiency_ss_cold", "ss_cold", 0.5, 5e-6, True),
-    Search("efficiency_ff_hot", "ff_hot", 0.5, 5e-6, True),
-    Search("no_load_start_on", "ff_hot", 0.6, 0.275e-6, True),
-    Search("no_load_start_off", "ff_hot", 0.6, 0.275e-6, False),
+    Search("efficiency_tt", "tt", 0.5, 5e-6),
+    Search("efficiency_ss_cold", "ss_cold", 0.5, 5e-6),
+    Search("efficiency_ff_hot", "ff_hot", 0.5, 5e-6),
+    Search("no_load", "ff_hot", 0.6, 0.275e-6),
 )
 
-# VDL points past each search's crossing, where the loop would slow the ring further
+# VDL over its range, at the ring bench's step; the ring stops near the top of each
 SWEEPS = (
-    (Search("sweep_tt", "tt", 0.5, 5e-6, True), (0.1, 0.2, 0.3)),
-    (Search("sweep_ff_hot", "ff_hot", 0.6, 0.275e-6, True), (0.45, 0.5, 0.55)),
+    (Search("sweep_tt", "tt", 0.5, 5e-6), (0.1, 0.2, 0.3, 0.4, 0.5)),
+    (Search("sweep_ff_hot", "ff_hot", 0.6, 0.275e-6), (0.2, 0.35, 0.5, 0.65, 0.8)),
 )
+SWEEP_STEP = 2e-9
+# one sweep point again at a four times finer step
+STEP_CHECK = (0, 1)
 
 
 @dataclass(frozen=True)
@@ -88,10 +87,11 @@ class Run:
     search: Search
     vdl: float
     length: float = LENGTHS[0]   # s, after VDL has moved
+    step: float = STEP
 
     @property
     def name(self):
-        return f"{self.search.name}_vdl{self.vdl:.6f}_{self.length * 1e6:g}us"
+        return f"{self.search.name}_vdl{self.vdl:.6f}_{self.length * 1e6:g}us_step{self.step * 1e12:g}ps"
 
     @property
     def moved(self):
@@ -126,32 +126,6 @@ class Figures:
 
 def efficiency(vin, ring, switches, delivered):
     return VOUT * delivered / (vin * (ring + switches))
-
-
-def without_start_path(text):
-    """The ring netlist without its start devices, and how many devices that removes."""
-    lines = text.splitlines(keepends=True)
-    subcircuit, kept, removed = None, [], []
-    for line in lines:
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            subcircuit = fields[1] if len(fields) > 1 else ""
-        elif fields and fields[0].lower() == ".ends":
-            subcircuit = None
-        if fields and fields[0].startswith(("XM_start_high_", "XM_start_low_")):
-            if subcircuit != STAGE:
-                raise CurrentsError(f"{fields[0]} sits outside .subckt {STAGE}")
-            removed.append(fields[0])
-            continue
-        kept.append(line)
-    if sorted(removed) != sorted(START_DEVICES):
-        raise CurrentsError(f"the netlist's start devices are {', '.join(removed) or 'none'}, "
-                            f"not {', '.join(START_DEVICES)} once each")
-    instances = [line for line in kept if line.split() and line.split()[0].upper().startswith("X")
-                 and line.split()[-1] == STAGE]
-    if len(instances) != 2:
-        raise CurrentsError(f"the netlist instantiates {STAGE} {len(instances)} times, not twice")
-    return "".join(kept), len(removed) * len(instances)
 
 
 def figure_lines(output, where):
@@ -262,7 +236,7 @@ def deck(run, process, temperature, point=POINT, netlist=NETLIST):
         values = bench.cell_fields(process, temperature, point, netlist)
     except bench.BenchError as error:
         raise CurrentsError(str(error)) from None
-    values.update(vin=run.search.vin, ramp=RAMP, hold=HOLD, moved=run.moved, vdl=run.vdl, step=STEP, stop=run.stop)
+    values.update(vin=run.search.vin, ramp=RAMP, hold=HOLD, moved=run.moved, vdl=run.vdl, step=run.step, stop=run.stop)
     try:
         return Deck(DECK.read_text()).substitute({key: spice.text(value) for key, value in values.items()})
     except (KeyError, ValueError) as error:
@@ -289,13 +263,8 @@ class Runner:
         process, temperature = self.table[run.search.corner]
         folder = self.folder / run.name
         folder.mkdir(parents=True, exist_ok=False)
-        netlist = self.netlist
-        if not run.search.start_path:
-            text, _ = without_start_path(self.netlist.read_text())
-            netlist = folder / "ring_without_start.spice"
-            netlist.write_text(text)
         path = folder / "ring_currents.sp"
-        path.write_text(deck(run, process, temperature, self.point, netlist))
+        path.write_text(deck(run, process, temperature, self.point, self.netlist))
         with self.slots:
             output = ngspice(path, f"on {run.name}")
         with self.lock:
@@ -307,10 +276,10 @@ class Runner:
             (folder / "currents.txt").unlink()
         return waves, printed
 
-    def __call__(self, search, vdl):
+    def __call__(self, search, vdl, step=STEP):
         """Figures at one VDL from the shortest run whose windows fit."""
         for length in LENGTHS:
-            run = Run(search, vdl, length)
+            run = Run(search, vdl, length, step)
             found = figures(self.waves(run)[0], search.vin, vdl, run.moved)
             if found.complete:
                 break
@@ -369,33 +338,55 @@ def row(plan, outcome):
     phases = f"{found.phase1:.0f} / {found.phase2:.0f}" if found.complete else "none"
     drift = f"{found.drift * 1e9:.1f}" if found.complete else "none"
     levels = f"{found.lowest_high:.3f} | {found.highest_low:.3f}" if found.complete else "none | none"
-    return (f"| {plan.corner} | {'on' if plan.start_path else 'off'} | {found.vdl:.4f} | {frequency} "
+    return (f"| {plan.corner} | {found.vdl:.4f} | {frequency} "
             f"| {found.ring * 1e6:.3f} | {found.switches * 1e6:.3f} | {found.delivered * 1e6:.3f} | {drift} "
             f"| {found.efficiency * 100:.2f} | {found.vdl_current * 1e9:.1f} | {phases} | {levels} | {note(outcome)} |")
 
 
-HEADER = ("| Corner | Start path | VDL, V | Frequency, MHz | Ring from VIN, uA | Input switches from VIN, uA "
+HEADER = ("| Corner | VDL, V | Frequency, MHz | Ring from VIN, uA | Input switches from VIN, uA "
           "| Delivered, uA | Drift, nA | Efficiency, % | Into VDL, nA | Phase 1 / 2, deg | Lowest high, V "
-          "| Highest low, V | Note |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+          "| Highest low, V | Note |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|")
 
 
-def sweep_row(plan, found):
+def boosted(plan, found):
+    """Whether a sweep point runs with every phase boosted and both stages in anti-phase, by the ring bench's
+    limits."""
+    if isinstance(found, str) or not found.complete or not found.frequency > 0:
+        return False
+    low, high = measure.LIMITS["anti_phase_1"]
+    return (found.lowest_high >= measure.LIMITS["boost_high"] * plan.vin
+            and found.highest_low <= measure.LIMITS["boost_low"] * plan.vin
+            and low <= found.phase1 <= high and low <= found.phase2 <= high)
+
+
+def slowest(swept):
+    """{corner: (plan, step, found)} of the boosted sweep point at the least frequency, at the sweeps' own step."""
+    chosen = {}
+    for plan, step, found in swept:
+        if step != SWEEP_STEP or not boosted(plan, found):
+            continue
+        if plan.corner not in chosen or found.frequency < chosen[plan.corner][2].frequency:
+            chosen[plan.corner] = (plan, step, found)
+    return chosen
+
+
+def sweep_row(plan, step, found):
     if isinstance(found, str):
-        return f"| {plan.corner} | {plan.vin:g} | failed: {found} |" + " |" * 7
+        return f"| {plan.corner} | {plan.vin:g} | failed: {found} |" + " |" * 8
     frequency = f"{found.frequency / 1e6:.3f}" if found.complete else "none"
     phases = f"{found.phase1:.0f} / {found.phase2:.0f}" if found.complete else "none"
     levels = f"{found.lowest_high:.3f} | {found.highest_low:.3f}" if found.complete else "none | none"
-    return (f"| {plan.corner} | {plan.vin:g} | {found.vdl:.2f} | {frequency} | {found.ring * 1e6:.3f} "
+    return (f"| {plan.corner} | {plan.vin:g} | {found.vdl:.2f} | {step * 1e9:g} | {frequency} | {found.ring * 1e6:.3f} "
             f"| {found.switches * 1e6:.3f} | {found.delivered * 1e6:.3f} | {phases} | {levels} |")
 
 
-SWEEP_HEADER = ("| Corner | VIN, V | VDL, V | Frequency, MHz | Ring from VIN, uA | Input switches from VIN, uA "
+SWEEP_HEADER = ("| Corner | VIN, V | VDL, V | Step, ns | Frequency, MHz | Ring from VIN, uA | Input switches from VIN, uA "
                 "| Delivered, uA | Phase 1 / 2, deg | Lowest high, V | Highest low, V |\n"
-                "|---|---|---|---|---|---|---|---|---|---|")
+                "|---|---|---|---|---|---|---|---|---|---|---|")
 
 
 def failed_row(plan, error):
-    return f"| {plan.corner} | {'on' if plan.start_path else 'off'} | failed: {error} |" + " |" * 11
+    return f"| {plan.corner} | failed: {error} |" + " |" * 11
 
 
 def listed(names):
@@ -423,13 +414,12 @@ def text(results, seconds, workers, runs, netlist=NETLIST, swept=()):
         lines += [f"The ring is `{Path(netlist).resolve().relative_to(ROOT)}`, not the schematic's netlist.", ""]
     sections = (("efficiency", "Efficiency point", "VIN 0.5 V and 5 uA delivered."),
                 ("no_load", "No-load point", "ff, 85 C, VIN 0.6 V and 0.275 uA delivered, the plan's VOUT quiescent "
-                                             "budget. With the start path off, each run's netlist is the ring's "
-                                             "without `XM_start_high_*` and `XM_start_low_*`."))
+                                             "budget."))
     for prefix, title, sentence in sections:
         chosen = [(plan, result) for plan, result in results if plan.name.startswith(prefix)]
         if not chosen:
             continue
-        short = [plan.corner + ("" if plan.start_path else " without the start path") for plan, result in chosen
+        short = [plan.corner for plan, result in chosen
                  if isinstance(result, Outcome) and not result.reached and result.figures.vdl == 0]
         if short:
             sentence += (f" At {listed(short)} the ring delivers less than that even at VDL = 0 V, so those "
@@ -440,11 +430,22 @@ def text(results, seconds, workers, runs, netlist=NETLIST, swept=()):
         lines.append("")
     if swept:
         lines += ["## Against VDL", "",
-                  "The same runs at fixed VDL beyond the searches' crossings, where the loop would slow the ring "
-                  "further. A row without a frequency is a ring too slow or stopped for the windows, and its "
-                  f"currents are means over the run from {SETTLE * 1e6:g} us after VDL has moved.", "",
-                  SWEEP_HEADER]
-        lines += [sweep_row(plan, found) for plan, found in swept]
+                  "The same runs at fixed VDL over its range, at the ring bench's step of "
+                  f"{SWEEP_STEP * 1e9:g} ns, and one point again at a four times finer step. A row without a "
+                  "frequency is a ring too slow or stopped for the windows, and its currents are means over the run "
+                  f"from {SETTLE * 1e6:g} us after VDL has moved.", "", SWEEP_HEADER]
+        lines += [sweep_row(plan, step, found) for plan, step, found in swept]
+        lines.append("")
+        least = slowest(swept)
+        for plan, _ in SWEEPS:
+            if plan.corner in least:
+                _, _, found = least[plan.corner]
+                lines.append(f"At {plan.corner} and {plan.vin:g} V the slowest point with every phase boosted and "
+                             f"both stages in anti-phase is VDL {found.vdl:.2f} V, at {found.frequency / 1e6:.3f} MHz "
+                             f"with {found.ring * 1e6:.3f} uA from VIN into the ring.")
+            else:
+                lines.append(f"At {plan.corner} and {plan.vin:g} V no sweep point runs with every phase boosted and "
+                             "both stages in anti-phase.")
         lines.append("")
     return "\n".join(lines)
 
@@ -484,18 +485,21 @@ def main(arguments=None):
                 return str(error)
 
         def measure_at(job):
-            plan, vdl = job
+            plan, vdl, step = job
             try:
-                return runner(plan, vdl)
+                return runner(plan, vdl, step)
             except (CurrentsError, SimulationError, measure.MeasureError, bench.BenchError) as error:
                 return str(error)
 
-        points = [(plan, vdl) for plan, values in SWEEPS for vdl in values] if options.only is None else []
+        points = [(plan, vdl, SWEEP_STEP) for plan, values in SWEEPS for vdl in values] if options.only is None else []
+        if points:
+            plan, values = SWEEPS[STEP_CHECK[0]]
+            points.append((plan, values[STEP_CHECK[1]], SWEEP_STEP / 4))
         with ThreadPoolExecutor(len(plans) + len(points)) as pool:
             searched = pool.map(attempt, plans)
             measured = pool.map(measure_at, points)
             results = list(zip(plans, searched))
-            swept = [(plan, found) for (plan, _), found in zip(points, measured)]
+            swept = [(plan, step, found) for (plan, _, step), found in zip(points, measured)]
     finally:
         if not options.keep:
             shutil.rmtree(folder, ignore_errors=True)
@@ -503,7 +507,7 @@ def main(arguments=None):
     Path(options.out).write_text(text(results, seconds, options.workers, runner.runs, netlist, swept))
     print(f"wrote {options.out} in {seconds:.0f} s from {runner.runs} runs")
     failures = [f"{plan.name}: {result}" for plan, result in results if not isinstance(result, Outcome)]
-    failures += [f"{plan.name} at VDL {vdl:g} V: {found}" for (plan, found), (_, vdl) in zip(swept, points)
+    failures += [f"{plan.name} at VDL {vdl:g} V: {found}" for (plan, _, found), (_, vdl, _) in zip(swept, points)
                  if isinstance(found, str)]
     if failures:
         sys.exit("failed: " + "; ".join(failures))

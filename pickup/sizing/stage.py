@@ -96,14 +96,32 @@ def part_of(device):
     return name
 
 
+def capacitance(device, name, corner):
+    """F per um of width of one of the device's capacitances. A length the tables lack takes the table of the
+    same device at the longest length below it, the gate scaled by the length ratio."""
+    try:
+        return tables.load(part_of(device)).capacitance(name, corner)
+    except tables.DeviceError:
+        pass
+    shorter = sorted((length for length in (0.35, 0.5) if length < device.length), reverse=True)
+    for length in shorter:
+        try:
+            table = tables.load(f"{device.model}_l{length:g}".replace(".", "p"))
+        except tables.DeviceError:
+            continue
+        value = table.capacitance(name, corner)
+        return value * device.length / length if name.startswith("gate") else value
+    return tables.load(part_of(device)).capacitance(name, corner)
+
+
 def device_load(corner, devices=None):
-    """F that the ring's stages put on one phase: the next stage's gates on one input and this stage's drains."""
+    """F that the ring's stages put on one phase: the next stage's gates on one input, and this stage's drains
+    and gates on the output."""
     devices = stage_devices() if devices is None else devices
     try:
-        gates = sum(item.width * sum(tables.load(part_of(item)).capacitance(name, corner)
-                                     for name in ("gate_on", "gate_off")) / 2
-                    for item in devices if item.gate == "INP")
-        drains = sum(item.width * tables.load(part_of(item)).capacitance("drain", corner)
+        gates = sum(item.width * sum(capacitance(item, name, corner) for name in ("gate_on", "gate_off")) / 2
+                    for item in devices if item.gate in ("INP", "OUTP"))
+        drains = sum(item.width * capacitance(item, "drain", corner)
                      for item in devices if "OUTP" in (item.drain, item.source))
     except tables.DeviceError as error:
         raise StageError(str(error)) from None
