@@ -115,13 +115,21 @@ def test_measured_current_and_levels_agree_with_ngspice(tmp_path):
     assert found["low_n2"] == pytest.approx(float(printed["check_low"]), abs=1e-4)
 
 
-@pytest.mark.xfail(strict=True, reason="miss:ring:start_ss_cold in signoff/pending: at ss, -20 C and 0.45 V the ring runs but its swing changes from period to period")
 def test_ring_starts_at_ss_cold(tmp_path):
-    run = bench.Run("ss_cold", 0.45, bench.FAST_RAMP, 60e-6)
+    run = bench.Run("ss_cold", 0.45, bench.FAST_RAMP, bench.START_STOP[bench.FAST_RAMP])
     found, checks = bench.simulate(run, CORNERS, tmp_path)
     failed = [name for name, _, _, passed in checks if not passed]
     assert not failed, f"{failed}; start {found['start']} s, frequency {found['frequency']:g} Hz"
-    assert math.isfinite(found["start"])
+    assert math.isfinite(found["start"]) and math.isfinite(found["release"])
+
+
+@pytest.mark.xfail(strict=True, reason="miss:ring:start_ss_cold_slow_ramp in signoff/pending: from VIN ramped in "
+                                       "100 us at ss, -20 C the ring releases its start path and then stops")
+def test_ring_starts_at_ss_cold_from_the_slow_ramp(tmp_path):
+    run = bench.Run("ss_cold", 0.45, bench.SLOW_RAMP, bench.START_STOP[bench.SLOW_RAMP])
+    found, checks = bench.simulate(run, CORNERS, tmp_path)
+    failed = [name for name, _, _, passed in checks if not passed]
+    assert not failed, f"{failed}; start {found['start']} s, frequency {found['frequency']:g} Hz"
 
 
 def start_devices():
@@ -164,3 +172,103 @@ def test_start_detector_releases_where_the_hand_calculation_says(tmp_path):
     output = spice.ngspice(path, "on the detector")
     level = float(next(line.split()[2] for line in output.splitlines() if line.startswith("figure level")))
     assert level == pytest.approx(by_hand, rel=0.15)
+
+
+def flattened():
+    """Every transistor of the netlisted ring with its nets as the bench's deck names them."""
+    from pickup import netlist
+    text = "".join(line for line in bench.NETLIST.read_text().splitlines(keepends=True) if not line.startswith("C_"))
+    cells = netlist.parse(text, bench.NETLIST)
+    ring, stage = cells["ring"], cells["ring_stage"]
+    outside = {"P1": "p1", "N1": "n1", "P2": "p2", "N2": "n2", "VIN": "vin", "VDL": "vdl", "VSS": "0"}
+
+    def ring_net(net):
+        return outside.get(net, f"xring.{net.lower()}")
+    found = []
+    for item in ring.instances:
+        if item.device is None:
+            ports = dict(zip(stage.ports, (ring_net(net) for net in item.nets)))
+            for device in netlist.transistors(stage):
+                nets = [ports.get(net, f"xring.{item.name.lower()}.{net.lower()}")
+                        for net in (device.drain, device.gate, device.source, device.body)]
+                found.append((device, *nets))
+    ring.instances = [item for item in ring.instances if item.device is not None]
+    found += [(device, *(ring_net(net) for net in (device.drain, device.gate, device.source, device.body)))
+              for device in netlist.transistors(ring)]
+    return found
+
+
+def table_current(device, drain, gate, source, body, corner):
+    """A out of the higher of drain and source through the device, from our drain-current tables at the nearest
+    length at or below its own, scaled by the length ratio."""
+    from pickup.sizing import devices
+    for length in sorted({device.length, 0.5, 0.35}, reverse=True):
+        if length > device.length:
+            continue
+        try:
+            table = devices.load(f"{device.model}_l{length:g}".replace(".", "p"))
+            break
+        except devices.DeviceError:
+            continue
+    high, low = max(drain, source), min(drain, source)
+    if device.model.startswith("pfet"):
+        arguments = (high - gate, high - low, body - high)
+    else:
+        arguments = (gate - low, high - low, low - body)
+    return float(table.forward(corner, *arguments)) * device.width * length / device.length
+
+
+@pytest.mark.xfail(strict=True, reason="miss:ring:stopped_current_by_hand in signoff/pending: the device tables put "
+                                       "1.6 times the simulated current through the stopped ring's devices at VIN")
+def test_stopped_ring_current_is_its_devices_leakage(tmp_path):
+    # ff, 85 C, VIN 0.6 V, VDL 0.8 V: the ring starts, releases its start path and stops. The cells get a VIN of
+    # their own, and the node voltages at the end of the run give each device at VIN its table current.
+    run = bench.Run("ff_hot", 0.6, bench.FAST_RAMP, 30e-6, vdl=0.8)
+    text = bench.deck(run, *CORNERS["ff_hot"])
+    text = text.replace(" vin vout cell", " vin_cells vout cell").replace(
+        "Vin vin 0 pwl(", "Vin_cells vin_cells 0 pwl(0 0 1e-07 0.6)\nVin vin 0 pwl(")
+    # every node at 100 ns points, so that the whole ring's raw file stays small
+    text = re.sub(r"^(tran \S+ (\S+) 0 \S+)$", r"\1\nlinearize\nwrite all.raw all", text.replace(
+        "tran 2e-09 ", "tran 1e-07 "), flags=re.M)
+    path = tmp_path / "ring.sp"
+    path.write_text(text)
+    spice.ngspice(path, "on the stopped ring")
+    lines = (tmp_path / "all.raw").read_text().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
+    begin = lines.index("Variables:") + 1
+    names = [line.split()[1] for line in lines[begin:begin + count]]
+    rows = [line for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    points = [[float(rows[start].split()[1])] + [float(value) for value in rows[start + 1:start + count]]
+              for start in range(0, len(rows), count)]
+    voltage = dict(zip(names, points[-1]))
+    # the ring's mean current over the last 10 us, a stopped ring's being flat
+    last = [point[names.index("i(vin)")] for point in points if point[0] >= 20e-6]
+    simulated = -sum(last) / len(last)
+    assert voltage["v(xring.pw)"] < measure.RELEASED
+
+    def at(net):
+        return 0.0 if net == "0" else voltage[f"v({net})"]
+    by_hand = 0.0
+    for device, drain, gate, source, body in flattened():
+        if "vin" in (drain, source) and drain != source:
+            current = table_current(device, at(drain), at(gate), at(source), at(body), "ff_85")
+            by_hand += current if max(at(drain), at(source)) == at("vin") else -current
+    assert simulated > 0
+    assert simulated / 1.5 <= by_hand <= 1.5 * simulated, f"{by_hand:g} A by hand, {simulated:g} A simulated"
+
+
+def test_start_path_is_found_in_the_ring_only(tmp_path):
+    assert bench.start_path(bench.NETLIST)
+    assert not bench.start_path(bench.ATTEMPTS / "attempt13.spice")
+    # a PW net inside another subcircuit does not count
+    path = tmp_path / "ring.spice"
+    path.write_text(".subckt other A PW\nXM1 A PW A A sky130_fd_pr__nfet_01v8 L=1 W=1\n.ends\n"
+                    ".subckt ring P1 N1 P2 N2 VIN VDL VSS\nXM1 P1 VIN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1\n.ends\n")
+    assert not bench.start_path(path)
+    with pytest.raises(bench.BenchError):
+        bench.start_path(tmp_path / "missing.spice")
+
+
+@pytest.mark.parametrize("value, text", [(math.nan, "no start path"), (math.inf, "held"), (2.5e-6, "2.5"), (0.0, "0.0")])
+def test_release_column(value, text):
+    assert bench.released(value) == text

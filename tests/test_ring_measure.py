@@ -320,3 +320,45 @@ def test_command_line_fails_a_check(tmp_path):
     assert result.returncode == 1
     assert "figure start inf" in result.stdout
     assert "check anti_phase_1 0.0 160..200 fail" in result.stdout
+
+
+def test_release_is_the_last_fall_through_the_limit():
+    time = numpy.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6])
+    well = numpy.array([0.0, 0.3, 0.3, 0.0, 0.0])
+    # the fall from 0.3 V to 0 V between 2 and 3 us passes 50 mV five sixths of the way
+    assert measure.release(time, well) == pytest.approx(2e-6 + 1e-6 * (0.3 - 0.05) / 0.3)
+
+
+def test_release_takes_the_last_of_two_falls():
+    time = numpy.arange(6) * 1e-6
+    well = numpy.array([0.3, 0.0, 0.3, 0.3, 0.0, 0.0])
+    assert measure.release(time, well) > 3e-6
+
+
+@pytest.mark.parametrize("end, released", [(measure.RELEASED - 1e-4, True), (measure.RELEASED, False)])
+def test_release_limit(end, released):
+    time = numpy.arange(4) * 1e-6
+    well = numpy.array([0.3, 0.3, 0.3, end])
+    assert math.isfinite(measure.release(time, well)) == released
+
+
+def test_a_well_never_biased_releases_at_once():
+    time = numpy.arange(4) * 1e-6
+    assert measure.release(time, numpy.zeros(4)) == 0.0
+
+
+def test_release_refuses_waves_that_do_not_match():
+    with pytest.raises(measure.MeasureError, match="does not match"):
+        measure.release(numpy.arange(4) * 1e-6, numpy.zeros(3))
+    with pytest.raises(measure.MeasureError, match="does not match"):
+        measure.release(numpy.array([]), numpy.array([]))
+
+
+def test_reads_the_well_only_when_asked(tmp_path):
+    waves = ring()
+    waves["v(xring.pw)"] = numpy.zeros(len(waves["time"]))
+    names = NAMES + ["v(xring.pw)"]
+    write(tmp_path / "ring.raw", waves, names=names, types=TYPES + ["voltage"])
+    assert "v(xring.pw)" in measure.read(tmp_path / "ring.raw", measure.VARIABLES + (measure.WELL,))
+    with pytest.raises(measure.MeasureError, match="not time"):
+        measure.read(tmp_path / "ring.raw")

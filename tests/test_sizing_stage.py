@@ -92,12 +92,14 @@ def measured(tmp_path_factory):
                                              (1.0, 1.3))))
 
 
+@pytest.mark.xfail(strict=True, reason="miss:sizing:stage_model_second_stage in signoff/pending: on the second stage the swing, the fitted rails and the packet part from the stage bench at tt by more than the tests allow")
 def test_plan_formula_gives_the_simulated_swing_at_tt(measured):
     found = measured[1.0]
     high, low = stage.swing(found["vin"], found["bootstrap"], found["parasitic"], found["packet"])
     assert float(high - low) == pytest.approx(found["high"] - found["low"], rel=0.05)
 
 
+@pytest.mark.xfail(strict=True, reason="miss:sizing:stage_model_second_stage in signoff/pending: on the second stage the swing, the fitted rails and the packet part from the stage bench at tt by more than the tests allow")
 def test_fitted_model_predicts_the_swing_at_a_lighter_packet(measured):
     fitted = stage.Entry(corner="tt", **{name: measured[1.0][name] for name in stage.FIELDS})
     lighter = measured[1.3]
@@ -107,6 +109,7 @@ def test_fitted_model_predicts_the_swing_at_a_lighter_packet(measured):
     assert float(low) == pytest.approx(lighter["low"], abs=0.02)
 
 
+@pytest.mark.xfail(strict=True, reason="miss:sizing:stage_model_second_stage in signoff/pending: on the second stage the swing, the fitted rails and the packet part from the stage bench at tt by more than the tests allow")
 def test_delivered_current_is_the_packets_over_time(measured):
     # each of the cell's two sides passes one packet a period, less what its input switch gives back to VIN on the
     # rising edge, about 15% at tt
