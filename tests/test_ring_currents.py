@@ -125,7 +125,7 @@ def test_deck_takes_two_vin_sources_and_moves_vdl(tmp_path):
     assert "Vdl vdl 0 pwl(0 0 1e-05 0 1.5e-05 0.25)\n" in text
     assert "Xcell1 p1 n1 vin_switches vout cell\n" in text
     assert f".include {netlist}\n" in text
-    assert "tran 5e-10 3.5e-05 0 5e-10" in text
+    assert "tran 2e-09 3.5e-05 0 2e-09" in text
 
 
 def square(time, period, delay):

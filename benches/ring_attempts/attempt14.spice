@@ -1,5 +1,5 @@
 * Attempt 14, tried and recorded in doc/ring.md; the bench includes it with --netlist
-* the first stage (issue 20), unchanged
+* the first stage, unchanged
 .subckt ring P1 N1 P2 N2 VIN VDL VSS
 X_stage1 N2 P2 P1 N1 VIN VDL VSS ring_stage
 X_stage2 P1 N1 P2 N2 VIN VDL VSS ring_stage

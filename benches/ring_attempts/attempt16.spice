@@ -1,5 +1,5 @@
 * Attempt 16, tried and recorded in doc/ring.md; the bench includes it with --netlist
-* a permission header and footer released by a delay node, outputs cut off by the stage's own input
+* a permission header and footer released by a delay node, with bypasses while the ring starts and outputs cut off by the stage's own input
 .subckt ring_stage INP INN OUTP OUTN VIN VDL VSS PW DET START
 XM_header_p SP DP VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1
 XM_header_start_p SP DET VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1

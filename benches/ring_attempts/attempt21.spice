@@ -1,5 +1,5 @@
 * Attempt 21, tried and recorded in doc/ring.md; the bench includes it with --netlist
-* the chosen stage with a regular-threshold block device of 4 um and a start inverter of equal devices
+* attempt 19 with the boost hold: regular-threshold start devices, 1 um long high-rail precharges and each output's high side behind a device gated by the twin's phase
 .subckt ring_stage INP INN OUTP OUTN VIN VDL VSS PW DET START RUN
 XM_header_p SP DP VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1
 XM_header_start_p SP RUN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1

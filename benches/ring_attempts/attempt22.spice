@@ -1,5 +1,5 @@
 * Attempt 22, tried and recorded in doc/ring.md; the bench includes it with --netlist
-* attempt 21 with the chosen stage's start inverter
+* attempt 21 with the start inverter skewed towards its nfet, so that the start path releases at tt and ff_hot
 .subckt ring_stage INP INN OUTP OUTN VIN VDL VSS PW DET START RUN
 XM_header_p SP DP VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1
 XM_header_start_p SP RUN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1
