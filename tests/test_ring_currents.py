@@ -208,7 +208,7 @@ def test_sweep_rows_of_a_slow_ring_and_of_a_failed_run():
 
 
 def test_frequency_holds_at_a_four_times_finer_step(tmp_path, monkeypatch):
-    # one point of the tt sweep at the sweeps' step and at a quarter of it, each run short
+    # the step check's sweep point at the sweeps' step and at a quarter of it, each run short
     monkeypatch.setattr(currents, "HOLD", 8e-6)
     monkeypatch.setattr(currents, "MOVE", 1e-6)
     monkeypatch.setattr(currents, "SETTLE", 2e-6)

@@ -69,14 +69,14 @@ SEARCHES = (
     Search("efficiency_tt", "tt", 0.5, 5e-6),
 )
 
-# VDL over its range, at the ring bench's step; the ring stops near the top of each
+# VDL over its range, at the ring bench's step, up to where the ring nearly stops; the ring bench runs it stopped
 SWEEPS = (
-    (Search("sweep_tt", "tt", 0.5, 5e-6), (0.1, 0.2, 0.3, 0.4, 0.5)),
-    (Search("sweep_ff_hot", "ff_hot", 0.6, 0.275e-6), (0.2, 0.35, 0.5, 0.65, 0.8)),
+    (Search("sweep_tt", "tt", 0.5, 5e-6), (0.1, 0.2, 0.3, 0.4)),
+    (Search("sweep_ff_hot", "ff_hot", 0.6, 0.275e-6), (0.2, 0.35, 0.5, 0.65)),
 )
 SWEEP_STEP = STEP
-# one sweep point again at a four times finer step
-STEP_CHECK = (0, 1)
+# one sweep point again at a four times finer step, the fastest, whose short run holds its windows
+STEP_CHECK = (1, 0)
 
 
 @dataclass(frozen=True)
@@ -373,12 +373,12 @@ def sweep_row(plan, step, found):
     frequency = f"{found.frequency / 1e6:.3f}" if found.complete else "none"
     phases = f"{found.phase1:.0f} / {found.phase2:.0f}" if found.complete else "none"
     levels = f"{found.lowest_high:.3f} | {found.highest_low:.3f}" if found.complete else "none | none"
-    return (f"| {plan.corner} | {plan.vin:g} | {found.vdl:.2f} | {step * 1e9:g} | {frequency} | {found.ring * 1e6:.3f} "
-            f"| {found.switches * 1e6:.3f} | {found.delivered * 1e6:.3f} | {phases} | {levels} |")
+    return (f"| {plan.corner} | {plan.vin:g} | {found.vdl:.2f} | {step * 1e9:g} | {frequency} "
+            f"| {found.ring * 1e6:.3f} | {found.switches * 1e6:.3f} | {found.delivered * 1e6:.3f} | {phases} | {levels} |")
 
 
-SWEEP_HEADER = ("| Corner | VIN, V | VDL, V | Step, ns | Frequency, MHz | Ring from VIN, uA | Input switches from VIN, uA "
-                "| Delivered, uA | Phase 1 / 2, deg | Lowest high, V | Highest low, V |\n"
+SWEEP_HEADER = ("| Corner | VIN, V | VDL, V | Step, ns | Frequency, MHz | Ring from VIN, uA "
+                "| Input switches from VIN, uA | Delivered, uA | Phase 1 / 2, deg | Lowest high, V | Highest low, V |\n"
                 "|---|---|---|---|---|---|---|---|---|---|---|")
 
 
