@@ -262,3 +262,58 @@ These are items 1 to 3 of the Review of the ring stage change, and S4, which we 
      - serious
      - Not fixed. The out-of-phase mode at the cold corners has to be understood before the sizes move again. A forward-biased p-well under the core pull-down gives 17 times the current at ss, -20 C but passes 15.7 uA into the p-well at ff, 85 C and 0.6 V, and a native nfet_03v3_nvt is outside the plan's four transistors, so neither is built. A changed stage has a review of its own before it is built.
      - The ring bench and ``tests/test_ring_bench.py``, whose start at ss, -20 C and 0.45 V is a listed miss. ``signoff/pending`` carries the failed start in the output row's line, with attempt 12's start at ss, -20 C as the best figure reached there.
+
+Review of the gated drive
+-------------------------
+
+These are the point of reading, items 1 to 4 and the minor findings of the Review of the gated drive. The gated drive itself is withdrawn, so its own items are closed by the withdrawal, and the rest belong to the ring's second stage (``doc/ring.md``), which we built at schematic level in this round.
+
+.. list-table:: Review of the gated drive
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G0
+     - The gated drive's bottom-plate pair has a common gate on the phase and a common drain on the flying capacitor, so it is an inverter, a buffer between the ring and the rectifier, which the specification does not allow.
+     - serious
+     - The gated drive is withdrawn. The phases drive the flying capacitors directly, as before.
+     - The ring bench and the stage bench run the phases straight into the design point's cells (``benches/ring.sp``, ``benches/ring_stage.sp``), and the schematics hold no device between a phase and a flying capacitor.
+   * - G1
+     - At ss, -20 C and 0.45 V a delay element with a VDL-starved nfet in series has at most VIN of drive, and slows the ring several times, so that the area row breaks at the frequency left.
+     - serious
+     - No nfet with an unboosted gate sits in series in the second stage's timing path. The footer's gate is a delay node that charges from a high rail, the core pull-down's gate is the boosted input, and VDL sits on a pfet that charges the delay node. The full-speed frequency at ss, -20 C is the first figure the ring bench gives.
+     - Not met. The ring bench gives 0.128 MHz at ss, -20 C and 0.45 V with VDL at the fast end (``doc/ring_bench.md``), against the design point's 2 MHz. The delay node charges through a 1 um device from a rail that stands near 1.2·VIN, not 2·VIN, and a wider device (attempt 23) stalls the ring there. This is ``ring:full_speed_ss_cold`` in ``signoff/pending``.
+   * - G2
+     - At ff, 85 C, VIN 0.6 V and no load, a stopped or drooping ring leaves lvt pfets at zero gate-source voltage, each at about 175 nA/um, and the current from VIN passes the no-load row.
+     - serious
+     - Every device on a boosted rail is off with its gate past its source, long or of regular threshold, and the bench gives the current at the slowest boosted speed and with the ring stopped.
+     - Partly met. The high rails' precharge is 1 um long, their start devices and the low rails' are regular-threshold, and each output's high side is stacked behind a device gated by the twin's phase. The low rails' nfets (precharge, output and permit) and several lvt pfets at VIN (header bypass, keeper, block) can still sit at zero gate-source voltage. Stopped at ff, 85 C, 0.6 V with VDL at 0.8 V the ring draws 2.25 uA from VIN (``doc/ring_bench.md``), over the 2 uA no-load row on its own. The sweeps' slowest boosted point and its current are in ``doc/ring_currents.md``. This is ``ring:boost_hold`` in ``signoff/pending``.
+   * - G3
+     - At ss, -20 C, 0.45 V and 5 uA a core sized on ideal phases falls far under the output row on the ring's held levels, because 1.30·VIN is only a peak on a light load.
+     - serious
+     - The sizing runs on the ring's measured levels and edges held over the period, under the real load.
+     - Not yet on the second stage. The stage table (``design/stage.toml``) holds the levels and edges over the window, but it is still the first stage's, because the second stage does not follow the stage bench's 2 MHz drive in every corner (``ring:stage_table`` in ``signoff/pending``). On the second stage at tt the stage model parts from the stage bench by more than its tests allow, a listed miss, ``miss:sizing:stage_model_second_stage``.
+   * - G4
+     - At VIN 0.6 V and no load, two chains of 4.5 pF flying capacitors step VOUT by 31 mV against the 20 mV ripple row.
+     - serious
+     - Applies to the withdrawn drive. For any drive, COUT is sized from the packet of the chosen flying capacitors at VIN 0.6 V and no load.
+     - The sizing issue on the tiles, which sizes COUT from that packet with the tiles' coupling residue.
+   * - G5
+     - Halving one of 4N equal flying capacitors raises R_SSL by 1/(4N), 12.5% for two chains, not 6%.
+     - minor
+     - Applies to the withdrawn drive. The half_flying_cap prediction comes from the sizing code.
+     - ``unbuilt:fault:half_flying_cap`` in ``signoff/pending``.
+   * - G6
+     - 4/(36 pF × 2 MHz) used the whole 55 kOhm droop allowance and left nothing for R_FSL.
+     - minor
+     - Applies to the withdrawn drive.
+     - Nothing further; the design point's R_FSL is in ``design/pump.toml``.
+   * - G7
+     - The bottom plates went to -0.18 to -0.26 V in every ss, -20 C run of the gated drive, on nodes with n+ junctions.
+     - minor
+     - Applies to the withdrawn drive. The junction_v check covers every net with an n-type junction.
+     - ``unbuilt:check:junction_v`` in ``signoff/pending``.

@@ -148,9 +148,9 @@ def start_devices():
 def test_start_detector_releases_where_the_hand_calculation_says(tmp_path):
     # The detector pulls DET up from a high rail with its gate on the twin half's low rail, and the hold pulls it
     # down while START is at VIN. We sweep the rail difference at tt and find where DET reaches 0.2 V, near the
-    # start inverter's trip. By hand, the difference is where the two currents meet: the hold from the device
-    # table's nfet_01v8_lvt at L 1 um (106 nA/um at 0.45 V, tt) scaled to its length, the detector from our
-    # pfet_01v8 table at L 0.35 um scaled to its length.
+    # start inverter's trip. The hand calculation puts the difference where the two currents meet: the hold from
+    # the device table's nfet_01v8_lvt at L 1 um (106 nA/um at 0.45 V, tt) scaled to its length, the detector
+    # from our pfet_01v8 table at L 0.35 um scaled to its length.
     from pickup.sizing import devices
     detector, hold = start_devices()
     assert (detector.model, detector.gate, detector.drain) == ("pfet_01v8", "LN", "DET")
@@ -218,8 +218,9 @@ def table_current(device, drain, gate, source, body, corner):
     return float(table.forward(corner, *arguments)) * device.width * length / device.length
 
 
-@pytest.mark.xfail(strict=True, reason="miss:ring:stopped_current_by_hand in signoff/pending: the device tables put "
-                                       "1.6 times the simulated current through the stopped ring's devices at VIN")
+@pytest.mark.xfail(strict=True, reason="miss:ring:stopped_current_from_tables in signoff/pending: the device "
+                                       "tables put 1.6 times the simulated current through the stopped ring's "
+                                       "devices at VIN")
 def test_stopped_ring_current_is_its_devices_leakage(tmp_path):
     # ff, 85 C, VIN 0.6 V, VDL 0.8 V: the ring starts, releases its start path and stops. The cells get a VIN of
     # their own, and the node voltages at the end of the run give each device at VIN its table current.
@@ -254,7 +255,7 @@ def test_stopped_ring_current_is_its_devices_leakage(tmp_path):
             current = table_current(device, at(drain), at(gate), at(source), at(body), "ff_85")
             by_hand += current if max(at(drain), at(source)) == at("vin") else -current
     assert simulated > 0
-    assert simulated / 1.5 <= by_hand <= 1.5 * simulated, f"{by_hand:g} A by hand, {simulated:g} A simulated"
+    assert simulated / 1.5 <= by_hand <= 1.5 * simulated, f"{by_hand:g} A from the tables, {simulated:g} A simulated"
 
 
 def test_start_path_is_found_in_the_ring_only(tmp_path):
@@ -269,6 +270,7 @@ def test_start_path_is_found_in_the_ring_only(tmp_path):
         bench.start_path(tmp_path / "missing.spice")
 
 
-@pytest.mark.parametrize("value, text", [(math.nan, "no start path"), (math.inf, "held"), (2.5e-6, "2.5"), (0.0, "0.0")])
+@pytest.mark.parametrize("value, text", [(math.nan, "no start path"), (math.inf, "held"), (2.5e-6, "2.5"),
+                                         (0.0, "0.0")])
 def test_release_column(value, text):
     assert bench.released(value) == text

@@ -204,7 +204,8 @@ def row(run, found, checks):
             f"| {min(found['high_' + name] for name in phases):.3f} | {max(found['low_' + name] for name in phases):.3f} "
             f"| {nanoseconds(found['rise_p1'])} | {nanoseconds(found['fall_p1'])} "
             f"| {found['current'] * 1e6:.2f} | {found['phase1']:.0f} | {found['phase2']:.0f} "
-            f"| {found['vdl_current'] * 1e9:.2f} | {released(found['release'])} | {', '.join(failed) or 'none'} |")
+            f"| {found['vdl_current'] * 1e9:.2f} | {released(found['release'])} "
+            f"| {', '.join(failed) or 'none'} |")
 
 
 HEADER = ("| Corner | VIN, V | Ramp, us | VDL, V | Start, us | Frequency, MHz | Lowest high, V | Highest low, V "

@@ -28,9 +28,9 @@ WORST = ("ss_-20", 0.45)
 POINTS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3, 1.6)
 PERIODS = 8
 STEPS = 200
-# The second stage's full-speed frequency at the worst point, VDL at its fast end, from the ring bench
-# (doc/ring_bench.md). The loop cannot take it above this.
-RING_FREQUENCY = 0.128e6
+# The ring's full-speed frequency at the worst point from the ring bench (doc/ring_bench.md, commit c08c875),
+# where the ring runs boosted but out of anti-phase. The loop cannot take it above this.
+RING_FREQUENCY = 1.113e6
 # VOUT points of the transistor-level check at the worst point
 CHECK_POINTS = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 

@@ -1,44 +1,73 @@
 # Ring oscillator stage
 
-The ring is two differential bootstrapped stages with the second crossed into the first, so its four phases P1, N1, P2 and N2 are 90 degrees apart and each drives one side of a rectifier cell. This document describes the stage drawn at schematic level in `xschem/ring_stage.sch` and the ring in `xschem/ring.sch`, what they do with the design point's rectifier as their load, and every stage we tried on the way. From 0.45 V the chosen stage starts at tt, ss_hot and ff_hot. At ss, -20 C it runs boosted but not in clean anti-phase, so the bench gives it no start time there, and at tt and ff with -20 C it does not start. No stage we tried starts in every corner, so the output row at ss_cold stands unmet in `signoff/pending`.
+The ring is two differential bootstrapped stages with the second crossed into the first, so its four phases P1, N1, P2 and N2 are 90 degrees apart and each drives one side of a rectifier cell. This document describes the second design of the stage, drawn at schematic level in `xschem/ring_stage.sch`, and the ring in `xschem/ring.sch`, what they do with the design point's rectifier as their load, and every stage we tried on the way. The second design adds three parts to the first: a start path through forward body bias, a delay element on VDL that waits before either core node moves, and devices that hold the boost while the ring is slow.
+
+From VIN ramped to 0.45 V in 100 ns the stage passes every check of the ring bench at tt, tt_hot, ss_hot, ff_cold and ss, -20 C, but at ss, -20 C its full speed is only 0.128 MHz, and at ff_cold the start path never releases. At tt_cold one stage's outputs are 148 degrees apart, and at ff_hot the lowest high level is 0.494 V against 0.495 V asked. From the slow ramp it fails at ss, -20 C, tt_cold and ff_hot. The output row therefore stays unmet at ss, -20 C in `signoff/pending`, and the figures below say where else the stage falls short.
 
 ## The stage
 
-Each half of a stage has a core inverter from VIN behind its delay device, a latch to the twin half's core node, two bootstrap capacitors that lift a high rail H and push down a low rail L, and an output inverter gated by the twin's core node that connects the phase to H or L. The rails are recharged under the twin half's input, which switches before the core nodes do, so a rail's precharge is off before its core node moves. The phase of a half follows its own core node, which makes each half inverting from its input to its phase.
+Each half of a stage has a core node A that kicks its two bootstrap capacitors, which lift a high rail H to about 2·VIN and push a low rail L to about -VIN. An output inverter gated by the twin's core node connects the phase to H or to L. Half P switches when its input INP falls and half N's input INN rises (event A), and back when they return (event B).
 
-| Device | Type | Connection in half P | Size, um | Role |
+| Device | Type | Connection in half P | W / L, um | Role |
 |---|---|---|---|---|
-| M_delay | pfet_01v8_lvt | VIN to S, gate VDL | W 200, 20 fingers | current-starving delay device |
-| M_core_up | pfet_01v8_lvt | S to A, gate IN | W 20, 4 fingers | core inverter |
-| M_core_down | nfet_01v8_lvt | A to VSS, gate IN | W 10, 2 fingers | core inverter |
-| M_latch_up | pfet_01v8_lvt | S to A, gate the twin's A | W 30 | latch between the core nodes |
-| M_latch_down | nfet_01v8_lvt | A to VSS, gate the twin's A | W 60 | latch between the core nodes |
-| C_bootstrap_high | ideal, 'cbootstrap' | A to H | | lifts H to about 2·VIN |
-| C_bootstrap_low | ideal, 'cbootstrap' | A to L | | pushes L to about -VIN |
-| M_precharge_high | pfet_01v8_lvt | VIN to H, gate the twin's IN, well on H | W 10 | recharges H while A is low |
-| M_start_high | pfet_01v8_lvt | VIN to H, gate H | W 1 | keeps H near VIN before the ring runs |
-| M_precharge_low | nfet_01v8_lvt | L to VSS, gate the twin's IN, p-well on L | W 10 | recharges L while A is high |
-| M_start_low | pfet_01v8_lvt | L to VSS, gate VSS, well on VIN | W 1 | keeps L from rising far above VSS |
-| M_out_high | pfet_01v8_lvt | H to OUT, gate the twin's A, well on H | W 20, 4 fingers | output inverter, high side |
-| M_out_low | nfet_01v8_lvt | L to OUT, gate the twin's A, p-well on L | W 10, 2 fingers | output inverter, low side |
+| M_header_p | pfet_01v8_lvt | VIN to SP, gate DP | 20 / 0.35 | permission for A's rise |
+| M_header_start_p | pfet_01v8_lvt | VIN to SP, gate RUN | 20 / 0.35 | bypasses the header while the ring starts |
+| M_core_up_p | pfet_01v8_lvt | SP to AP, gate INP | 20 / 0.35 | core pull-up, boosted gate |
+| M_latch_up_p | pfet_01v8_lvt | SP to AP, gate AN | 10 / 0.35 | latch between the core nodes |
+| M_latch_keep_p | pfet_01v8_lvt | VIN to AP, gate AN | 1 / 0.35 | keeps the latch able to resolve with the header shut |
+| M_core_down_p | nfet_01v8_lvt | AP to MP, gate INP, body PW | 10 / 0.35 | core pull-down, boosted gate |
+| M_footer_p | nfet_01v8_lvt | MP to VSS, gate EN, body PW | 10 / 0.35 | permission for A's fall |
+| M_footer_start_p | nfet_01v8_lvt | MP to VSS, gate START, body PW | 10 / 0.35 | bypasses the footer while the ring starts |
+| M_regen_p | nfet_01v8_lvt | MP to VSS, gate OUTN, body PW | 10 / 0.35 | finishes A's fall once the twin's phase is high |
+| M_latch_down_p | nfet_01v8_lvt | AP to VSS, gate AN, body PW | 20 / 0.35 | latch between the core nodes |
+| M_delay_p | pfet_01v8_lvt | HN to YP, gate VDL, well HN | 1 / 1 | charges the delay node EP, the delay element |
+| M_delay_gate_p | pfet_01v8_lvt | YP to EP, gate INP, well HN | 1 / 0.35 | lets EP charge only after INP falls |
+| M_delay_reset_p | nfet_01v8_lvt | EP to VSS, gate INP, body PW | 1 / 0.35 | empties EP while INP is high |
+| M_block_p | pfet_01v8_lvt | VIN to DP, gate INN | 2 / 0.35 | shuts the header while INN is low |
+| M_permit_p | nfet_01v8_lvt | DP to LN, gate EP, p-well on LN | 4 / 0.35 | opens the header once EP is high, with its gate pulled below ground |
+| C_bootstrap_high_p | ideal, 'cbootstrap' | AP to HP | | lifts H |
+| C_bootstrap_low_p | ideal, 'cbootstrap' | AP to LP | | pushes L down |
+| M_precharge_high_p | pfet_01v8_lvt | VIN to HP, gate INN, well HP | 20 / 1 | recharges H while A is low |
+| M_start_high_p | pfet_01v8 | VIN to HP, gate HP, well HP | 1 / 0.5 | keeps H near VIN before the ring runs |
+| M_precharge_low_p | nfet_01v8_lvt | LP to VSS, gate INN, p-well on LP | 10 / 0.35 | recharges L while A is high |
+| M_start_low_p | pfet_01v8 | LP to VSS, gate VSS, well VIN | 1 / 0.5 | keeps L from rising far above VSS |
+| M_out_high_p | pfet_01v8_lvt | HP to QP, gate AN, well HP | 30 / 0.35 | output inverter, high side |
+| M_out_high_cut_p | pfet_01v8_lvt | QP to OUTP, gate OUTN, well HP | 30 / 0.35 | holds the high side off until the twin's phase has fallen |
+| M_out_low_p | nfet_01v8_lvt | LP to OUTP, gate AN, p-well on LP | 10 / 0.35 | output inverter, low side |
+| M_detect_p | pfet_01v8 | HP to DET, gate LN, well HP | 2 / 0.5 | start detector |
 
-Every length is 0.35 um. Both halves are alike. The capacitors are ideal and take the design point's bootstrap capacitance for the corner's process (3.58 pF at ss, 4.15 pF at tt, 4.76 pF at ff). The layout replaces each one with a tile of its own and keeps its name. L goes to about -VIN, so M_precharge_low and M_out_low each sit in their own p-well over deep n-well with the p-well on L. Every other node below ground touches only gates, capacitor plates and p+ diffusion in an n-well at or above VSS. The schematic marks OUTP, OUTN, LP and LN with `* below_ground`.
+Half N is the mirror image, with P and N exchanged. The capacitors are ideal and take the design point's bootstrap capacitance for the corner's process (3.58 pF at ss, 4.15 pF at tt, 4.76 pF at ff), as in the first stage; we kept those values because no run here asked for others. The core, footer, regeneration, latch and reset nfets of both stages sit in one p-well over deep n-well, PW. The nets that go below ground are OUTP, OUTN, LP, LN, DP and DN. They touch only gates, capacitor plates, p+ diffusion in an n-well at or above VSS and nfets in their own p-wells on LP or LN, and the schematic marks them with `* below_ground`. A stage holds 488 um of transistor width, and the ring 1,011 um.
 
-The ring adds the crossing and a pull-down of five nfet_01v8 of W 0.42 um and L 15 um in series from VDL to VSS, their gates on VIN. It holds VDL low while VOUT is at 0 V and the amplifier cannot drive it, and draws 9.0 nA at ff, 85 C, VIN 0.6 V with VDL at 0.8 V (a DC run of the stack alone). One nfet_01v8 of L 20 um cannot be used, because at the ss corner its model bin stops ngspice with a negative Pclm.
+The ring adds the crossing, the start path's bias and detector logic, and the pull-down that holds VDL at the fast end.
 
-A stage holds 744 um of transistor width, 400 um of it in the two delay devices and 180 um in the latch, and the ring 1,490 um with the pull-down.
+| Device | Type | Connection | W / L, um | Role |
+|---|---|---|---|---|
+| M_bias_switch | pfet_01v8_lvt | VIN to PWT, gate DET | 2 / 0.35 | feeds the divider until the detector fires |
+| M_bias_upper, M_bias_lower, M_bias_lowest | pfet_01v8_lvt | diode-connected, each in its own n-well on its source, PWT to PW to VSS | 5 / 0.35 each | divider, PW at two thirds of VIN less the switch's drop |
+| M_release | nfet_01v8_lvt | PW to VSS, gate DET | 2 / 0.35 | returns PW to VSS |
+| M_start_up, M_start_down | pfet_01v8_lvt, nfet_01v8_lvt | inverter from DET to START | 0.42 / 1 and 4 / 0.35 | START, high while the ring starts |
+| M_run_up, M_run_down | pfet_01v8_lvt, nfet_01v8_lvt | inverter from START to RUN | 2 / 0.35 each | RUN, low while the ring starts |
+| M_detect_hold | nfet_01v8_lvt | DET to VSS, gate START | 0.42 / 4 | holds DET low until the detectors overcome it |
+| M_detect_cap | nfet_01v8_lvt | gate on DET, the rest on VSS | 5 / 5 | keeps DET low while VIN ramps |
+| M_vdl_pull_down_1 to 5 | nfet_01v8 | in series from VDL to VSS, gates on VIN | 0.42 / 15 each | holds VDL at the fast end while the amplifier is unpowered |
 
 ## How the stage works
 
-With the ring running and boosted, half P's input falls to about -VIN while half N's rises to about 2·VIN. Half N's rising input turns half P's H precharge off and its L precharge on, and pulls half N's core node down through its core nfet with boosted drive. Half P's core pfet raises A through the delay device, and the latch completes the swap. A rising lifts half P's H from VIN to about 2·VIN while its L is held at VSS, and half N's falling core node pushes its L, recharged to VSS a half period before, to about -VIN. Half P's output inverter is gated by half N's core node, now low, so OUTP goes to H, and OUTN goes to half N's L.
+At event A, INP falls to about -VIN and INN rises to about 2·VIN. Before the event the header of half P is shut, because its gate DP was pulled up to VIN by the block device while INN was low, and the footer of half N is shut, because its gate EP was emptied while INP was high. The inputs have moved but neither core node can, so nothing in the stage changes: the rails keep their charge and both phases hold. EP now charges from HN, which still stands at about 2·VIN, through the delay device, whose gate is VDL. When EP passes a threshold it opens half N's footer, so AN starts to fall through the core pull-down with its boosted gate, and it opens the permit device, which pulls DP towards LN. As AN falls, LN is pushed below ground and takes DP with it, so the header opens with its gate below ground, and AP rises through the core pull-up with its boosted gate. Half N's phase falls to LN as AP rises, half P's phase then goes to HP, and the regeneration device of half N, gated by that phase, finishes AN's fall. The two core nodes move together and at full drive, and the delay is the time EP takes to charge.
 
-The latch is what starts the ring. Before anything is boosted, its 60 um pull-down and 30 um pull-up set the core nodes to full levels, so each output inverter sees a full swing on its gate and each rail a full kick, where in the stages without it (Attempts below) the core nodes settled a few tenths of a volt above VSS and nothing could gain. We sized it so that an unboosted input does not flip it through the weak core nfet alone, while the core pfet on the rising side can, after which the latch's own pull-down finishes the other side. We did not run a separate check of that balance. Its pull-up sits behind the delay device, so VDL starves the whole rise.
+VDL therefore slows the ring by starving only the small delay node, not the node that kicks the bootstrap capacitors. Its sense is that VDL at VSS is the fast end, where the delay device has about 2·VIN across its gate, and a higher VDL is slower. No nfet sits in series in the timing path with an unboosted gate: the footer's gate is EP, which charges from a high rail, and the core pull-down's gate is the boosted input. While VOUT is at 0 V the amplifier cannot drive VDL, and the five long nfet_01v8 in series hold it at VSS. They draw 9.0 nA at ff, 85 C, VIN 0.6 V with VDL at 0.8 V (the ring bench's stopped run, the current into VDL).
 
-The stage has no deliberate asymmetry. From an exactly symmetric 0 V start its latch resolves on ngspice's numerical noise, and in silicon on mismatch. The sizes were found by a short sweep of the latch and precharge widths (attempts 12 and 13 are two of its points), and neighbouring sizes give different corners, so the stage is not yet robust to its own sizing.
+Each high rail is recharged under the twin's input, each low rail likewise, and each output's high side is in series with a device gated by the twin's phase, so the high side closes only after the twin's phase has fallen.
+
+## Start path
+
+Before anything is boosted an nfet_01v8_lvt carries 9.7 nA/um at ss, -20 C and 0.45 V where a pfet_01v8_lvt carries 153 nA/um. While the ring starts, the divider holds PW at about two thirds of VIN less the bias switch's drop (0.21 to 0.30 V at 0.45 V in the runs), which lifts the nfets' current several times. START is high, so each footer is bypassed, and RUN is low, so each header is bypassed, and the stage runs as the first design did, with its latch. A detector in each half pulls DET up from its high rail, with its gate on the twin's low rail, so it conducts once the difference between them passes about 0.76 V at tt (1.7·VIN at 0.45 V, a rail peak near 1.3·VIN with the twin's low rail near -0.4·VIN). M_detect_hold pulls DET down against it while START is high. Once DET passes the start inverter's trip, START falls, the hold lets go and DET rises to the rail's peak. The bias switch then shuts with its gate past its source, the release device takes PW to VSS, the bypasses open, and the stage runs on its delay element. DET has no path to VSS once START is low, so the detector draws nothing but leakage at no load, and it holds the ring released while it runs. The divider draws current only while the bias is on.
+
+The bench prints the release as the time from which PW stays below 50 mV to the end of the run. `tests/test_ring_bench.py` sweeps the rail difference on the netlisted detector and hold at tt and finds DET at 0.2 V with 0.762 V across them, where a hand calculation from the device tables gives 0.69 V.
 
 ## Bench
 
-`benches/ring.sp` runs the netlisted ring with the design point's two rectifier cells as its load. Each cell has the flying capacitors, gate-coupling capacitors and switch sizes of `design/pump.toml`, the phase's bottom-plate capacitance and the flying node's parasitic from its `[ratios]`, all capacitors ideal, and VOUT held at 1.0 V by a source with 5 uA drawn from it. The phase's capacitor is the point's whole phase parasitic, which already counts the gate-coupling capacitors' series load, and the cell draws those capacitors too, so the bench carries about 0.07 pF of each phase's 2.1 pF load twice. The stage bench of the sizing (`benches/ring_stage.sp`) takes it out, and this bench keeps it until its next full run, so that its table stays comparable. Its 2 ns step is coarse for the fastest rings. On the currents bench (`doc/ring_currents.md`) a 0.5 ns step moved the delivered current by 5 to 10% against 2 ns, and 0.25 ns agreed with 0.5 ns within 2%, so the figures above 20 MHz here carry that much error. VIN ramps from 0 V in 100 ns or 100 us, VDL is a source at 0 V, and no source touches the ring itself. The deck writes the phases and the VIN current to an ASCII raw file, and `pickup/ring/measure.py` reads it and gives the frequency, each phase's high and low level and 10-90% edges, the mean current from VIN, the phase between each stage's two outputs and the start time. Every figure is taken over the last 20 us of the run. The start time is the first time at which every phase swings at least 90% of its settled swing over one period, and only a ring that passes the boost and anti-phase checks has one. Any other ring reports an infinite start time.
+`benches/ring.sp` runs the netlisted ring with the design point's two rectifier cells as its load. Each cell has the flying capacitors, gate-coupling capacitors and switch sizes of `design/pump.toml`, the phase's bottom-plate capacitance and the flying node's parasitic from its `[ratios]`, all capacitors ideal, and VOUT held at 1.0 V by a source with 5 uA drawn from it. The phase's capacitor is the point's whole phase parasitic, which already counts the gate-coupling capacitors' series load, and the cell draws those capacitors too, so the bench carries about 0.07 pF of each phase's 2.1 pF load twice, as it did for the first stage. Its 2 ns step is coarse for the fastest rings (above 20 MHz, see `doc/ring_currents.md`). VIN ramps from 0 V in 100 ns or 100 us, VDL is a source at 0 V, the fast end, and no source touches the ring itself. The deck writes the phases, the VIN current and, for a ring with a start path, PW to an ASCII raw file, and `pickup/ring/measure.py` reads it and gives the frequency, each phase's high and low level and 10-90% edges, the mean current from VIN, the phase between each stage's two outputs, the start time and the release. Every figure is taken over the last 20 us of the run. The start time is the first time at which every phase swings at least 90% of its settled swing over one period, and only a ring that passes the boost and anti-phase checks has one.
 
 | Check | Limit |
 |---|---|
@@ -47,62 +76,41 @@ The stage has no deliberate asymmetry. From an exactly symmetric 0 V start its l
 | boost_high | every phase's high level at least 1.1·VIN |
 | boost_low | every phase's low level at most -0.1·VIN |
 
-`build/venv/bin/python -m pickup.ring.bench` runs every corner of `signoff/pump_full.toml` at VIN 0.45 V from both ramps and at 0.5 V and 0.6 V from the fast ramp, ss, -20 C at 0.4 V from both ramps, and ff, 85 C at 0.6 V with VDL at 0.8 V. It writes `doc/ring_bench.md`, which took 3,778 s on 4 workers while another run shared the machine. `--attempts` starts each stage we tried, or those named, at tt, ss_cold and ff_hot and writes `doc/ring_attempts.md` or the file given with `--out`.
+`build/venv/bin/python -m pickup.ring.bench` runs every corner of `signoff/pump_full.toml` at VIN 0.45 V from both ramps and at 0.5 V and 0.6 V from the fast ramp, ss, -20 C at 0.4 V from both ramps, and ff, 85 C at 0.6 V with VDL at 0.8 V. `--attempts` starts each stage we tried, or those named, at tt, ss_cold and ff_hot.
 
 ## Results
 
-The figures below come from `doc/ring_bench.md`, written by `python -m pickup.ring.bench` at commit c08c875 in 3,778 s on 4 workers. These are the runs from VIN ramped to 0.45 V in 100 ns.
+The figures below come from `doc/ring_bench.md`, written by `python -m pickup.ring.bench` at commit f112f7e in 1,023 s on 4 workers. Its header says the commit had uncommitted changes, and the only one was the run's own log file, which we had put in the clone. These are the runs from VIN ramped to 0.45 V in 100 ns, with VDL at the fast end.
 
-| Corner | Start, us | Frequency, MHz | Lowest high, V | Highest low, V | Rise / fall of P1, ns | Current from VIN, uA | Phase 1 / 2, deg | Checks failed |
-|---|---|---|---|---|---|---|---|---|
-| tt | 3.5 | 5.353 | 0.512 | -0.125 | 51.1 / 40.3 | 18.35 | 180 / 180 | none |
-| tt_cold | no start | 0.548 | 0.378 | 0.033 | 952.7 / 2248.5 | 2.58 | 95 / 230 | start, anti_phase_1, anti_phase_2, boost_high, boost_low |
-| tt_hot | no start | 17.543 | 0.571 | -0.036 | 10.2 / 18.4 | 55.87 | 180 / 180 | start, boost_low |
-| ss_cold | no start | 1.113 | 0.616 | -0.189 | 1055.5 / 395.5 | 3.41 | 203 / 181 | start, anti_phase_1 |
-| ss_hot | 3.1 | 10.891 | 0.588 | -0.097 | 19.9 / 30.3 | 32.36 | 180 / 180 | none |
-| ff_cold | no start | 2.080 | 0.437 | 0.443 | 27.0 / 133.9 | 7.54 | 268 / 37 | start, anti_phase_1, anti_phase_2, boost_high, boost_low |
-| ff_hot | 1.0 | 20.353 | 0.543 | -0.062 | 9.1 / 15.2 | 79.42 | 180 / 180 | none |
+| Corner | Start, us | Release, us | Frequency, MHz | Lowest high, V | Highest low, V | Rise / fall of P1, ns | Current from VIN, uA | Phase 1 / 2, deg | Checks failed |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.5 | 4.8 | 1.123 | 0.518 | -0.108 | 310 / 204 | 7.03 | 177 / 199 | none |
+| tt_cold | no start | 36.5 | 0.350 | 0.508 | -0.097 | 878 / 435 | 2.35 | 148 / 185 | start, anti_phase_1 |
+| tt_hot | 1.2 | 1.5 | 2.837 | 0.511 | -0.152 | 99 / 95 | 18.14 | 180 / 180 | none |
+| ss_cold | 72.9 | 74.9 | 0.128 | 0.516 | -0.153 | 2910 / 2253 | 0.86 | 181 / 182 | none |
+| ss_hot | 2.4 | 2.5 | 1.643 | 0.516 | -0.163 | 191 / 151 | 10.18 | 178 / 190 | none |
+| ff_cold | 2.5 | held | 3.955 | 0.546 | -0.176 | 48 / 52 | 24.89 | 181 / 188 | none |
+| ff_hot | no start | 1.9 | 4.046 | 0.494 | -0.125 | 61 / 67 | 29.83 | 180 / 180 | start, boost_high |
 
-The stage passes every check at tt, ss_hot and ff_hot, with its phases from -0.06 to -0.13 V up to 0.51 to 0.59 V. At ss, -20 C it runs at 1.1 MHz from -0.19 to 0.62 V, but the first stage's two phases are 203 degrees apart and its swing changes from period to period, so it fails the anti-phase check and has no start time. At tt, 85 C its low level reaches only -0.036 V against -0.045 V asked. At tt and ff with -20 C the two halves fall out of anti-phase at 0.45 V, and both start cleanly from 0.5 V (ff_cold) or run there with a start time missing (tt_cold).
+The full-speed frequency at ss, -20 C and 0.45 V is 0.128 MHz, where the design point asks for 2 MHz. The delay node charges through the 1 um delay device from a high rail that stands near 1.2·VIN under the rectifier's load, not near 2·VIN, so at VDL = 0 V the device has only about 0.5 V of drive and the ring spends most of each half period waiting. The first stage ran at 1.113 MHz there without a delay element of this kind. At ss, -20 C the ring starts in 72.9 us and releases its start path at 74.9 us. At tt, tt_hot and ss_hot it starts within 2.5 us and releases within 5 us. At ff_cold it starts and passes every check, but its detector never overcomes the hold, so it runs with the p-well biased and its delay element bypassed, which is `ring:start_release` in `signoff/pending`. At tt_cold the first stage's outputs settle 148 degrees apart after the release, and at ff_hot the lowest high level, 0.494 V, misses 1.1·VIN by 1 mV. The ring draws 7.0 uA from VIN at tt and 30 uA at ff, 85 C at full speed, against 18 and 79 uA for the first stage, because it runs four to five times slower.
 
-From the 100 us ramp the stage starts at ss_hot and ff_hot (98.7 us and 97.0 us from the beginning of the ramp) and fails at tt, where it falls into the same out-of-phase mode as at tt_cold, and at ss_cold and tt_cold as from the fast ramp. For the stretch row at ss, -20 C and 0.4 V it starts from the fast ramp in 86 us at 0.19 MHz, from -0.135 to 0.456 V, and not from the slow one. From 0.5 V and 0.6 V it starts at tt, tt_hot (0.5 V), ss_hot (0.5 V) and ff_cold and ff_hot, at up to 54 MHz. At ff, 85 C and 0.6 V with VDL at 0.8 V the ring stops, all phases at VIN, and VDL's source delivers 9.0 nA, nearly all of it into the pull-down.
+From the 100 us ramp the stage starts at tt, tt_hot, ss_hot and ff_cold in 84 to 95 us from the beginning of the ramp. At ss, -20 C it releases at 168 us and then stops, at tt_cold it falls out of anti-phase as from the fast ramp, and at ff_hot it latches with every phase at a rail and never releases. From 0.5 V it passes at tt, tt_hot, ss_hot, ff_cold and ff_hot and fails at ss, -20 C and tt_cold on its anti-phase, and from 0.6 V it passes only at tt and ss_hot. For the stretch row at ss, -20 C and 0.4 V it rests with every phase near 0.10 V from both ramps and never leaves the start path. At ff, 85 C and 0.6 V with VDL at 0.8 V the ring starts, releases at 0.3 us and stops, with its phases at 0 V and 0.6 V, and draws 2.25 uA from VIN with its cells, while VDL's source delivers 9.0 nA.
 
-The current from VIN is 18 uA at tt and 79 uA at ff, 85 C from 0.45 V at full speed, with VOUT held at 1.0 V, which is far above what the ring may take at its working frequency. The loop sets that frequency through VDL, and the delay lines' range and the ring's share of the budgets belong to the sizing's second part.
+## Against VDL
+
+SWEEPS
 
 ## Attempts
 
-Each stage we tried is in `benches/ring_attempts/` as a ring netlist that the bench can include. Their starts at tt, ss_cold and ff_hot from 0.45 V are in `doc/ring_attempts.md` for attempts 1 to 10, written by `python -m pickup.ring.bench --attempts` from the code and netlists of commit ca8367f before it was committed (its header names b28c072 with uncommitted changes), and in `doc/ring_attempts_new.md` for attempts 11 to 13, written at commit 09166dd. All share the chosen stage's load and capacitors and a 200 um delay device. The core inverter is 20 um of pfet and 10 um of nfet in all but attempt 6, where it is 40 and 20 um. A ring is called static below when no phase crosses its mid level in the last 20 us of the 120 us run.
-
-| Ring | Stage | ss_cold, 0.45 V | tt, 0.45 V | ff_hot, 0.45 V |
-|---|---|---|---|---|
-| attempt1 | latch between the core nodes, output pair gated by the twin's core node, H recharged by a pfet and L by an nfet, both gated by the half's own phase (the first reference of the plan) | static, 0.26 to 0.35 V | 1.42 MHz in anti-phase, 0.27 to 0.37 V | static near 0.35 V |
-| attempt2 | as 1, with H recharged by an nfet gated by the twin's H, L by a pfet gated by the twin's L, and diode-connected start devices on both rails | static, 0.14 to 0.51 V | static near 0.11 V | 11.4 MHz in anti-phase, 0.28 to 0.42 V |
-| attempt3 | as 1, with L recharged by a pfet gated by the twin phase and diode-connected start devices on both rails | 0.56 MHz in anti-phase (181 and 179 degrees), 0.29 to 0.54 V | 9.7 MHz in anti-phase, 0.31 to 0.61 V | 0.77 MHz, both halves in phase |
-| attempt4 | as 3 without the start devices and with the latch's pull-ups behind the delay device | 0.19 MHz, 171 and 173 degrees, 0.25 to 0.46 V | 8.5 MHz in anti-phase, 0.37 to 0.63 V | 0.41 MHz, both halves in phase |
-| attempt5 | as 4 with L recharged by an nfet gated by its own phase | static near 0.21 V | static near 0.24 V | static near 0.34 V |
-| attempt6 | output inverter gated by the stage's input, an output latch of half its width, both rails recharged under the twin input | static near 0.26 V | static, each stage's two phases equal | static, each stage's two phases equal |
-| attempt7 | attempt 11 with both rails recharged under the twin input, L by an nfet | static near 0.24 to 0.27 V | static, 0 to 0.50 V | 0.42 MHz, 232 and 233 degrees |
-| attempt8 | attempt 11 with an nfet from L to VSS gated by VIN (W 10, L 1) | static, 0 to 0.41 V | static, 0 to 0.42 V | static, 0.02 to 0.45 V |
-| attempt9 | attempt 8 with H recharged under the twin input and no pfet start device on L | static, 0 to 0.49 V | static, 0 to 0.46 V | static, 0 to 0.45 V |
-| attempt10 | attempt 9 with H recharged through a second pfet gated by its own phase | static, 0.22 to 0.33 V | static, 0 to 0.58 V | static, 0 to 0.45 V |
-| attempt11 | output latch on the half's own rails gated by the twin phase, H recharged under its own phase, L under the twin phase, diode-connected start devices (the chosen stage of commit ca8367f) | static near 0.25 V | 1.52 MHz in anti-phase, 0.15 to 0.53 V | 4.1 MHz, boosted, 223 and 272 degrees |
-| attempt12 | latch between the core nodes of 20 um up and 40 um down, output inverter gated by the twin's core node, both rails recharged under the twin input, diode-connected start devices | starts in 21 us, 0.81 MHz in anti-phase, -0.15 to 0.56 V | 1.30 MHz, out of anti-phase, 0.44 to 0.46 V | 12.6 MHz, boosted, 98 and 254 degrees |
-| attempt13 | as 12 with the latch's pull-up behind the delay device and both precharges 10 um wide | 0.52 MHz, -0.17 to 0.54 V, 127 and 203 degrees | starts in 12.4 us, 4.4 MHz, -0.11 to 0.52 V | 17.5 MHz in anti-phase, low level 0.019 V |
-| chosen | as 13 with a latch of 30 um up and 60 um down | 1.11 MHz, -0.19 to 0.62 V, 203 and 181 degrees | starts in 3.5 us, 5.35 MHz, -0.13 to 0.51 V | starts in 1.0 us, 20.4 MHz, -0.06 to 0.54 V |
-
-Attempts 1 to 11 have no latch that sets their core nodes to full levels before the ring runs. None of them starts at ss, -20 C and 0.45 V, and most rest there with every node a few tenths of a volt above VSS, where nothing has gain. Attempts 12 and 13 and the chosen stage add that latch. Attempt 12 starts at ss, -20 C in 21 us and passes every check there, which is the best figure reached at that corner, but it does not start at tt or ff_hot. The chosen stage starts at tt and ff_hot and runs boosted at ss_cold without passing its anti-phase check. The three differ only in the latch's and precharges' widths, so within this family the corners trade against each other and no size we tried holds all three.
-
-While looking for the cause we also ran scratch decks that are not kept. With an nfet from L to VSS gated by VIN on attempt 11 (attempt 8), the ring left its rest at ss, -20 C after about 40 us and ran unboosted with 40 to 50 us between transitions until 150 us. A sweep of the latch widths and precharge widths of attempts 12 and 13 at tt, ss_cold and ff_hot gave the sizes of the chosen stage, and its neighbours changed which corners start.
+ATTEMPTS
 
 ## What the stage still needs
 
-The stage must start in every corner from 0.45 V, both ramps, with one set of sizes. It does at tt, ss_hot and ff_hot. At ss, -20 C it runs boosted with its stages 203 and 181 degrees apart and a swing that changes from period to period, and at tt, -20 C and ff, -20 C its two halves fall out of anti-phase. The stage has no deliberate asymmetry, and where an exactly symmetric start resolves on numerical noise, the mode the ring falls into may also depend on it. Neighbouring sizes move the failing corners around (Attempts), so the next step is to understand the out-of-phase mode at the cold corners rather than to sweep further.
+The stage must start in every corner from 0.45 V, from both ramps, with one set of sizes, and it must run at the sizing's frequency at ss, -20 C. The second design does neither yet. What blocks each:
 
-At ss, -20 C and 0.45 V, before anything is boosted, an nfet_01v8_lvt carries 19 nA per um at L 0.35 um (`benches/start_devices_ss_cold.sp`) against the pfet_01v8_lvt's 153 nA, which is why the chosen stage's latch pull-down is 60 um. We looked at two stronger pull-downs and built neither.
+- **Full speed at ss, -20 C.** The delay device charges EP from a rail that the rectifier's load holds near 1.2·VIN, so with VDL at 0 V it has about 0.5 V of drive and carries a few nanoamperes at ss, -20 C, and the ring runs at 0.128 MHz. A wider device (attempt 23) starts there but stalls once released. The delay node needs a source that stays near 2·VIN under load, or a delay device that is short at the fast end only.
+- **Release at ff_cold.** The detectors do not overcome their hold there, so the ring stays on forward body bias with its delay element bypassed. The hold and the start inverter were sized at tt and checked at four corners.
+- **tt_cold and the slow ramps.** After the release at tt_cold one stage's outputs settle 148 degrees apart, and from the slow ramp the ring stops at ss, -20 C after its release and latches at ff_hot before it. In both the stage leaves its start mode while the rails are only partly boosted.
+- **The stopped ring's current.** Stopped at ff, 85 C and 0.6 V the ring draws 2.25 uA with its cells, over the no-load row on its own. A hand calculation from our drain-current tables at the run's node voltages puts most of it in the headers and their bypasses with their gates at VIN, the keepers and the start path's bias switch, whose gate DET sags 30 mV under VIN once the rails droop (`tests/test_ring_bench.py`, a listed miss). Each of those needs a gate past its source when off, a longer channel or a stack.
 
-| Candidate | ss, -20 C, VIN 0.45 V | ff, 85 C, VIN 0.6 V | Why not |
-|---|---|---|---|
-| the core pull-down (nfet_01v8_lvt, W 10 um) in its own p-well, forward-biased to VIN | 3.29 uA against 0.19 uA, 97 pA into the p-well | 15.7 uA into the p-well | the p-well current alone breaks the no-load row |
-| nfet_03v3_nvt, W 1 um, L 0.5 um | 62.5 uA at VIN on its gate, 3.7 uA at 0 V | 107 uA and 26.7 uA | not one of the plan's four transistors, it adds thick-oxide and native layers that no cell has been signed off with, and it is on at 0 V |
-
-The stage's current from VIN at full speed (18 uA at tt, 79 uA at ff, 85 C) and its latch's share of it go to the sizing's second part, with the delay lines that set the working frequency. The layout issue draws the chosen stage, replacing each ideal capacitor by its tile, and the model issue can put the design point on measured phases at tt, ss_hot and ff_hot but not yet at ss, -20 C.
+N stays at two, the design point's. We ran no other N here, because the rectifier's design point has two cells and the stage does not yet pass its checks at two. The bootstrap capacitors stay at the design point's values for the same reason.

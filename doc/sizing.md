@@ -78,6 +78,8 @@ With one of the four flying capacitors halved, the model gives 1.011 V at the wo
 
 The design point was searched on a driver that swings from -VIN to 2·VIN behind its bootstrap capacitor and is reset to those levels at every edge. The ring stage of `doc/ring.md` does not do that. Each half precharges a rail H to VIN and a rail L to VSS, kicks them by its core node's swing, and shares their charge with the phase and the rectifier's packet. We put that stage into the packet model and ran the design point once on it, without a new search.
 
+Everything in this section is the ring's first stage. The second stage (`doc/ring.md`) replaced it in the schematics, but with its delay element it runs slower than the stage bench's 2 MHz drive at ss, -20 C (0.128 MHz in the ring there), so `design/stage.toml` and `design/real_phases.toml` were not measured again on it. That stands as `ring:stage_table` in `signoff/pending`.
+
 ### Swing model
 
 A phase that joins a rail precharged to H0, kicked by a core swing A through the bootstrap capacitor Cb, with Cp of its own and a packet q into its flying capacitor on each edge, settles at
