@@ -109,7 +109,7 @@ def test_measured_current_and_levels_agree_with_ngspice(tmp_path):
     path.write_text(text.replace("write ring.raw", checks + "write ring.raw"))
     output = spice.ngspice(path, "on the cross-check")
     printed = dict(line.split()[1:] for line in output.splitlines() if line.startswith("figure check_"))
-    found = measure.figures(measure.read(tmp_path / "ring.raw"), run.vin, settle)
+    found = measure.figures(measure.read(tmp_path / "ring.raw", measure.VARIABLES + (measure.WELL,)), run.vin, settle)
     assert found["current"] == pytest.approx(-float(printed["check_current"]), rel=0.01)
     assert found["high_p1"] == pytest.approx(float(printed["check_high"]), abs=1e-4)
     assert found["low_n2"] == pytest.approx(float(printed["check_low"]), abs=1e-4)
