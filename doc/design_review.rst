@@ -291,7 +291,7 @@ These are the point of reading, items 1 to 4 and the minor findings of the Revie
      - At ff, 85 C, VIN 0.6 V and no load, a stopped or drooping ring leaves lvt pfets at zero gate-source voltage, each at about 175 nA/um, and the current from VIN passes the no-load row.
      - serious
      - Every device on a boosted rail is off with its gate past its source, long or of regular threshold, and the bench gives the current at the slowest boosted speed and with the ring stopped.
-     - Partly met. The high rails' precharge is 1 um long, their start devices and the low rails' are regular-threshold, and each output's high side is stacked behind a device gated by the twin's phase. The low rails' nfets (precharge, output and permit) and several lvt pfets at VIN (header bypass, keeper, block) can still sit at zero gate-source voltage. Stopped at ff, 85 C, 0.6 V with VDL at 0.8 V the ring draws 2.25 uA from VIN (``doc/ring_bench.md``), over the 2 uA no-load row on its own. The sweeps' slowest boosted point and its current are in ``doc/ring_currents.md``. This is ``ring:boost_hold`` in ``signoff/pending``.
+     - Partly met. The high rails' precharge is 1 um long, their start devices and the low rails' are regular-threshold, and each output's high side is stacked behind a device gated by the twin's phase. The low rails' nfets (precharge, output and permit) and several lvt pfets at VIN (header bypass, keeper, block) can still sit at zero gate-source voltage. Stopped at ff, 85 C, 0.6 V with VDL at 0.8 V the ring draws 2.25 uA from VIN (``doc/ring_bench.md``), over the 2 uA no-load row on its own. The sweeps of VDL give the ring's current at each point (``doc/ring.md``, Against VDL), but the run was stopped before it gave the frequencies and levels, so the slowest boosted point is not known (``ring:currents_table``). This is ``ring:boost_hold`` in ``signoff/pending``.
    * - G3
      - At ss, -20 C, 0.45 V and 5 uA a core sized on ideal phases falls far under the output row on the ring's held levels, because 1.30·VIN is only a peak on a light load.
      - serious

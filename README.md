@@ -157,7 +157,7 @@ The ring's stage is drawn at schematic level in `xschem/ring_stage.sch`, and the
 
 From 0.45 V the second stage passes the bench's checks at tt, tt_hot, ss_hot, ff_cold and ss, -20 C, but at ss, -20 C its full speed is 0.128 MHz against the design point's 2 MHz, and at ff_cold its start path never releases. It fails at tt_cold and ff_hot, and at ss, -20 C, tt_cold and ff_hot from the slow ramp, so the output row at ss, -20 C stands unmet in `signoff/pending`. `doc/ring.md` gives the figures, the stages tried and what the stage still needs. `make test` starts the ring at ss, -20 C and 0.45 V from the fast ramp and keeps the start from the slow ramp as a listed miss.
 
-`build/venv/bin/python -m pickup.ring.currents` runs the ring with its cells at the efficiency and no-load points, finding VDL by bisection on the delivered current, and writes `doc/ring_currents.md`. It also sweeps VDL over its range at tt and 0.5 V and at ff, 85 C and 0.6 V, with one point again at a four times finer step.
+`build/venv/bin/python -m pickup.ring.currents` runs the ring with its cells at the efficiency point, finding VDL by bisection on the delivered current, sweeps VDL over its range at tt and 0.5 V and at ff, 85 C and 0.6 V, with one point again at a four times finer step, and writes `doc/ring_currents.md`. That file still holds the first stage (`doc/ring.md`, Against VDL).
 
 ## Input pair
 

@@ -98,17 +98,47 @@ From the 100 us ramp the stage starts at tt, tt_hot, ss_hot and ff_cold in 84 to
 
 ## Against VDL
 
-SWEEPS
+`python -m pickup.ring.currents` runs the ring with its cells, the ring and the cells' input switches on separate VIN sources, VOUT held at 1.0 V, and VDL moved to each point after the start. At commit 72a748b we ran its sweeps at tt and 0.5 V and at ff, 85 C and 0.6 V and its search for 5 uA at tt and 0.5 V, but the slowest points needed 100 us and 500 us windows, and we stopped the run before it wrote `doc/ring_currents.md`, which therefore still holds the first stage. The table below gives ngspice's own means as the deck prints them, from the end of VDL's move to the end of the run, 20 us long or 100 us where that run finished too (tt at VDL 0.1 V to 0.3 V), so it has currents but no frequency, levels or phases.
+
+| Corner | VIN, V | VDL, V | Ring from VIN, uA | Input switches from VIN, uA | Delivered, uA |
+|---|---|---|---|---|---|
+| tt | 0.5 | 0 | 18.09 | 0.38 | 0.387 |
+| tt | 0.5 | 0.1 | 17.22 | 0.58 | 0.580 |
+| tt | 0.5 | 0.2 | 9.46 | 0.56 | 0.568 |
+| tt | 0.5 | 0.3 | 3.55 | 0.20 | 0.198 |
+| tt | 0.5 | 0.4 | 1.69 | 0.02 | 0.004 |
+| ff_hot | 0.6 | 0.2 | 159.0 | 17.47 | 17.51 |
+| ff_hot | 0.6 | 0.35 | 125.7 | 11.81 | 11.76 |
+| ff_hot | 0.6 | 0.5 | 53.79 | 0.83 | 0.852 |
+| ff_hot | 0.6 | 0.65 | 8.02 | -0.08 | 0.007 |
+
+VDL now slows the ring without taking its drive away, and the current falls with it. At tt and 0.5 V the cells never deliver 5 uA: the most is 0.58 uA, at VDL 0.1 V, and at VDL 0 V, where the search stops because even there it is short of 5 uA, they deliver 0.387 uA for 18.47 uA from VIN, 4.2% efficiency. At ff, 85 C and 0.6 V the ring delivers 17.5 uA at VDL 0.2 V, crosses the plan's 0.275 uA no-load current between 0.5 V and 0.65 V, where it still draws 8 to 54 uA, and stopped at VDL 0.8 V it draws 2.25 uA with its cells (the ring bench's run). Without the frequencies and levels the run did not give, we cannot name the slowest point at which every phase stays boosted. The one point run again at a quarter of the step, ff, 85 C and VDL 0.2 V, agrees within 0.5% in the delivered current and 0.1% in the ring's.
 
 ## Attempts
 
-ATTEMPTS
+Each stage we tried is in `benches/ring_attempts/` as a ring netlist that the bench can include. Attempts 1 to 13 are the first design's, with their starts in `doc/ring_attempts.md` (attempts 1 to 10) and `doc/ring_attempts_new.md` (11 to 13), and their record in the first stage's version of this document. Attempts 14 to 23 belong to this design. Their starts at tt, ss_cold and ff_hot from 0.45 V are in `doc/ring_attempts_second.md`, written by `python -m pickup.ring.bench --attempts` at commit 2076fbb in 5,246 s on 4 workers, while other runs shared the machine. All share the bench's load and the design point's capacitors. A ring is called static below when no phase crosses its mid level in the last 20 us of the 120 us run, and the release is the start path's.
+
+| Ring | Stage | ss_cold, 0.45 V | tt, 0.45 V | ff_hot, 0.45 V |
+|---|---|---|---|---|
+| attempt14 | the first stage, unchanged | 1.11 MHz, -0.189 to 0.616 V, 203 and 181 degrees, fails anti_phase_1 | starts in 3.5 us, 5.35 MHz, -0.125 to 0.512 V | starts in 1.0 us, 20.4 MHz, -0.062 to 0.543 V |
+| attempt15 | the first stage with its core and latch nfets in the forward-biased p-well, the divider, detector and release | 0.522 MHz, -0.023 to 0.686 V, 313 and 161 degrees, fails anti_phase_1, boost_low, released never | starts in 1.2 us, 5.33 MHz, -0.127 to 0.513 V, released at 2.2 us | starts in 0.9 us, 20.3 MHz, -0.062 to 0.543 V, released at 0.5 us |
+| attempt16 | a permission header and footer released by a delay node, bypassed while the ring starts, and outputs cut off by the stage's own input | static, phases between 0.11 and 0.26 V, released at 13.7 us | static, phases between 0.03 and 0.69 V, released at 95.7 us | static, phases between 0.03 and 0.45 V, released never |
+| attempt17 | 16 without the output cut-off devices | 0.427 MHz, -0.155 to 0.574 V, 147 and 229 degrees, fails anti_phase_1, anti_phase_2, released never | 4.09 MHz, -0.035 to 0.535 V, 180 and 180 degrees, fails boost_low, released never | static, phases between 0.09 and 0.45 V, released never |
+| attempt18 | 17 with the first stage's precharges and a 1 um keeper on each core node | 0.252 MHz, -0.187 to 0.651 V, 23 and 41 degrees, fails anti_phase_1, anti_phase_2, released never | starts in 3.4 us, 5.14 MHz, -0.109 to 0.515 V, released never | starts in 1.7 us, 15.3 MHz, -0.079 to 0.542 V, released never |
+| attempt19 | 18 with the header bypass driven by its own inverter | 0.568 MHz, -0.198 to 0.660 V, 235 and 183 degrees, fails anti_phase_1, released at 113.6 us | starts in 2.7 us, 5.18 MHz, -0.106 to 0.513 V, released never | starts in 1.3 us, 15.4 MHz, -0.079 to 0.542 V, released never |
+| attempt20 | 19 with a low-threshold block device | 0.25 MHz, -0.033 to 0.655 V, 0 and 0 degrees, fails anti_phase_1, anti_phase_2, boost_low, released never | 3.27 MHz, -0.097 to 0.681 V, 150 and 186 degrees, fails anti_phase_1, released never | starts in 3.1 us, 12.9 MHz, -0.074 to 0.552 V, released never |
+| attempt21 | 19 with the boost hold: regular-threshold start devices, 1 um long high-rail precharges and each output's high side behind a device gated by the twin's phase | static, phases between -0.18 and 0.50 V, released at 25.2 us | starts in 2.0 us, 4.15 MHz, -0.195 to 0.567 V, released never | starts in 1.0 us, 10.1 MHz, -0.152 to 0.535 V, released never |
+| attempt22 | 21 with the start inverter skewed towards its nfet | 0.174 MHz, -0.192 to 0.541 V, 164 and 340 degrees, fails anti_phase_2, released at 77.6 us | 1.22 MHz, -0.073 to 0.495 V, 155 and 179 degrees, fails anti_phase_1, boost_high, released at 5.5 us | 4.06 MHz, -0.081 to 0.475 V, 180 and 180 degrees, fails boost_high, released at 2.4 us |
+| attempt23 | 21 with a delay device of 8 um | static, phases between -0.19 and 0.50 V, released at 25.2 us | starts in 2.1 us, 4.28 MHz, -0.192 to 0.567 V, released never | starts in 1.1 us, 10.5 MHz, -0.149 to 0.535 V, released never |
+| chosen | 22 with a low-threshold block device of 2 um | starts in 72.9 us, 0.128 MHz, -0.153 to 0.516 V, released at 74.9 us | starts in 2.5 us, 1.12 MHz, -0.108 to 0.518 V, released at 4.8 us | 4.05 MHz, -0.125 to 0.494 V, fails boost_high, released at 1.9 us |
+
+The forward body bias alone (attempt 15) changes little at tt and ff_hot, where the first stage started already, and at ss, -20 C its detector never fires and the stage stays out of anti-phase. The first stages with a delay element rest, latch or lose their boost (attempts 16 and 17), because every device that waits on an input also waits at the symmetric rest, until the first stage's precharges and a small keeper let the latch resolve (attempt 18). From there on the ring starts at tt and ff_hot, but with a balanced start inverter the detector never overcomes its hold at those corners (attempts 18 to 21 and 23), so they pass on forward body bias with the delay element bypassed. Skewing the inverter releases them (attempt 22), and then the run mode shows its own weakness: with a regular-threshold block device the headers do not shut when the phases are only partly boosted, and the stage slows to 1.2 MHz at tt with one stage out of anti-phase. The chosen stage's low-threshold block device fixes tt and tt_hot but not the cold corners. At ss, -20 C every attempt of this design that released its start path either stops (16, 21, 23), runs out of anti-phase (19, 22) or runs at 0.128 MHz (the chosen one).
 
 ## What the stage still needs
 
 The stage must start in every corner from 0.45 V, from both ramps, with one set of sizes, and it must run at the sizing's frequency at ss, -20 C. The second design does neither yet. What blocks each:
 
-- **Full speed at ss, -20 C.** The delay device charges EP from a rail that the rectifier's load holds near 1.2·VIN, so with VDL at 0 V it has about 0.5 V of drive and carries a few nanoamperes at ss, -20 C, and the ring runs at 0.128 MHz. A wider device (attempt 23) starts there but stalls once released. The delay node needs a source that stays near 2·VIN under load, or a delay device that is short at the fast end only.
+- **Full speed at ss, -20 C.** The delay device charges EP from a rail that the rectifier's load holds near 1.2·VIN, so with VDL at 0 V it has about 0.5 V of drive and carries a few nanoamperes at ss, -20 C, and the ring runs at 0.128 MHz. A wider device (attempt 23) stops there once released. The delay node needs a source that stays near 2·VIN under load, or a delay device that is short at the fast end only.
 - **Release at ff_cold.** The detectors do not overcome their hold there, so the ring stays on forward body bias with its delay element bypassed. The hold and the start inverter were sized at tt and checked at four corners.
 - **tt_cold and the slow ramps.** After the release at tt_cold one stage's outputs settle 148 degrees apart, and from the slow ramp the ring stops at ss, -20 C after its release and latches at ff_hot before it. In both the stage leaves its start mode while the rails are only partly boosted.
 - **The stopped ring's current.** Stopped at ff, 85 C and 0.6 V the ring draws 2.25 uA with its cells, over the no-load row on its own. A hand calculation from our drain-current tables at the run's node voltages puts most of it in the headers and their bypasses with their gates at VIN, the keepers and the start path's bias switch, whose gate DET sags 30 mV under VIN once the rails droop (`tests/test_ring_bench.py`, a listed miss). Each of those needs a gate past its source when off, a longer channel or a stack.
