@@ -246,3 +246,18 @@ def test_a_cell_on_the_stage_phases_needs_one_vin():
 def test_an_unknown_sizing_corner_has_no_stage_corner():
     with pytest.raises(stage.StageError, match="no stage corner"):
         stage.corner_of("nokit_27")
+
+
+def test_capacitance_of_a_length_the_tables_lack():
+    from pickup.netlist import Transistor
+    from pickup.sizing import devices
+    long = Transistor("XM_long", "pfet_01v8_lvt", "D", "G", "S", "B", 10.0, 1.0, 1)
+    table = devices.load("pfet_01v8_lvt_l0p5")
+    # the gate follows the length from the longest table below it, the drain does not
+    assert stage.capacitance(long, "gate_on", "tt_27") == pytest.approx(2 * table.capacitance("gate_on", "tt_27"))
+    assert stage.capacitance(long, "drain", "tt_27") == pytest.approx(table.capacitance("drain", "tt_27"))
+    listed = Transistor("XM_listed", "pfet_01v8_lvt", "D", "G", "S", "B", 10.0, 0.5, 1)
+    assert stage.capacitance(listed, "gate_on", "tt_27") == pytest.approx(table.capacitance("gate_on", "tt_27"))
+    unknown = Transistor("XM_unknown", "nokit_fet", "D", "G", "S", "B", 10.0, 1.0, 1)
+    with pytest.raises(devices.DeviceError):
+        stage.capacitance(unknown, "gate_on", "tt_27")
