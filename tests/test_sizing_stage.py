@@ -205,6 +205,9 @@ def test_output_just_under_the_requirement_fails_and_just_over_passes():
         real.judge(math.nan, 1.025)
 
 
+@pytest.mark.xfail(strict=True, reason="miss:sizing:real_phases_first_stage in signoff/pending: the committed "
+                                       "figure was made with the first stage's device load on the phase, and the "
+                                       "load now comes from the second stage's schematic")
 def test_committed_worst_point_follows_from_the_committed_table():
     written = tomllib.loads(real.OUTPUT.read_text())
     group, sizes = real.chosen(real.POINT)

@@ -53,21 +53,21 @@ The ring adds the crossing, the start path's bias and detector logic, and the pu
 
 ## How the stage works
 
-At event A, INP falls to about -VIN and INN rises to about 2·VIN. Before the event the header of half P is shut, because its gate DP was pulled up to VIN by the block device while INN was low, and the footer of half N is shut, because its gate EP was emptied while INP was high. The inputs have moved but neither core node can, so nothing in the stage changes: the rails keep their charge and both phases hold. EP now charges from HN, which still stands at about 2·VIN, through the delay device, whose gate is VDL. When EP passes a threshold it opens half N's footer, so AN starts to fall through the core pull-down with its boosted gate, and it opens the permit device, which pulls DP towards LN. As AN falls, LN is pushed below ground and takes DP with it, so the header opens with its gate below ground, and AP rises through the core pull-up with its boosted gate. Half N's phase falls to LN as AP rises, half P's phase then goes to HP, and the regeneration device of half N, gated by that phase, finishes AN's fall. The two core nodes move together and at full drive, and the delay is the time EP takes to charge.
+At event A, INP falls to about -VIN and INN rises to about 2·VIN. Before the event the header of half P is shut, because its gate DP was pulled up to VIN by the block device while INN was low, and the footer of half N is shut, because its gate EP was emptied while INP was high. The inputs have moved but neither core node can, so nothing in the stage changes: the rails keep their charge and both phases hold. EP now charges from HN, which is still boosted, through the delay device, whose gate is VDL. When EP passes a threshold it opens half N's footer, so AN starts to fall through the core pull-down with its boosted gate, and it opens the permit device, which pulls DP towards LN. As AN falls, LN is pushed below ground and takes DP with it, so the header opens with its gate below ground, and AP rises through the core pull-up with its boosted gate. Half N's phase falls to LN as AP rises, half P's phase then goes to HP, and the regeneration device of half N, gated by that phase, finishes AN's fall. The two core nodes move together and at full drive, and the delay is the time EP takes to charge.
 
-VDL therefore slows the ring by starving only the small delay node, not the node that kicks the bootstrap capacitors. Its sense is that VDL at VSS is the fast end, where the delay device has about 2·VIN across its gate, and a higher VDL is slower. No nfet sits in series in the timing path with an unboosted gate: the footer's gate is EP, which charges from a high rail, and the core pull-down's gate is the boosted input. While VOUT is at 0 V the amplifier cannot drive VDL, and the five long nfet_01v8 in series hold it at VSS. They draw 9.0 nA at ff, 85 C, VIN 0.6 V with VDL at 0.8 V (the ring bench's stopped run, the current into VDL).
+VDL therefore slows the ring by starving only the small delay node, not the node that kicks the bootstrap capacitors. Its sense is that VDL at VSS is the fast end, where the delay device has the whole boosted rail across its gate, and a higher VDL is slower. No nfet sits in series in the timing path with an unboosted gate: the footer's gate is EP, which charges from a high rail, and the core pull-down's gate is the boosted input. While VOUT is at 0 V the amplifier cannot drive VDL, and the five long nfet_01v8 in series hold it at VSS. They draw 9.0 nA at ff, 85 C, VIN 0.6 V with VDL at 0.8 V (the ring bench's stopped run, the current into VDL).
 
 Each high rail is recharged under the twin's input, each low rail likewise, and each output's high side is in series with a device gated by the twin's phase, so the high side closes only after the twin's phase has fallen.
 
 ## Start path
 
-Before anything is boosted an nfet_01v8_lvt carries 9.7 nA/um at ss, -20 C and 0.45 V where a pfet_01v8_lvt carries 153 nA/um. While the ring starts, the divider holds PW at about two thirds of VIN less the bias switch's drop (0.21 to 0.30 V at 0.45 V in the runs), which lifts the nfets' current several times. START is high, so each footer is bypassed, and RUN is low, so each header is bypassed, and the stage runs as the first design did, with its latch. A detector in each half pulls DET up from its high rail, with its gate on the twin's low rail, so it conducts once the difference between them passes about 0.76 V at tt (1.7·VIN at 0.45 V, a rail peak near 1.3·VIN with the twin's low rail near -0.4·VIN). M_detect_hold pulls DET down against it while START is high. Once DET passes the start inverter's trip, START falls, the hold lets go and DET rises to the rail's peak. The bias switch then shuts with its gate past its source, the release device takes PW to VSS, the bypasses open, and the stage runs on its delay element. DET has no path to VSS once START is low, so the detector draws nothing but leakage at no load, and it holds the ring released while it runs. The divider draws current only while the bias is on.
+Before anything is boosted an nfet_01v8_lvt carries 9.7 nA/um at ss, -20 C and 0.45 V where a pfet_01v8_lvt carries 153 nA/um. While the ring starts, the divider holds PW at about two thirds of VIN less the bias switch's drop (0.21 to 0.30 V at 0.45 V in the runs), which lifts the nfets' current several times. START is high, so each footer is bypassed, and RUN is low, so each header is bypassed, and the stage runs as the first design did, with its latch. A detector in each half pulls DET up from its high rail, with its gate on the twin's low rail, so it conducts once the difference between them passes about 0.76 V at tt (1.7·VIN at 0.45 V, for example a rail at 1.3·VIN with the twin's low rail at -0.4·VIN). M_detect_hold pulls DET down against it while START is high. Once DET passes the start inverter's trip, START falls, the hold lets go and DET rises to the rail's peak. The bias switch then shuts with its gate past its source, the release device takes PW to VSS, the bypasses open, and the stage runs on its delay element. DET has no path to VSS once START is low, so the detector draws nothing but leakage at no load, and it holds the ring released while it runs. The divider draws current only while the bias is on.
 
 The bench prints the release as the time from which PW stays below 50 mV to the end of the run. `tests/test_ring_bench.py` sweeps the rail difference on the netlisted detector and hold at tt and finds DET at 0.2 V with 0.762 V across them, where a hand calculation from the device tables gives 0.69 V.
 
 ## Bench
 
-`benches/ring.sp` runs the netlisted ring with the design point's two rectifier cells as its load. Each cell has the flying capacitors, gate-coupling capacitors and switch sizes of `design/pump.toml`, the phase's bottom-plate capacitance and the flying node's parasitic from its `[ratios]`, all capacitors ideal, and VOUT held at 1.0 V by a source with 5 uA drawn from it. The phase's capacitor is the point's whole phase parasitic, which already counts the gate-coupling capacitors' series load, and the cell draws those capacitors too, so the bench carries about 0.07 pF of each phase's 2.1 pF load twice, as it did for the first stage. Its 2 ns step is coarse for the fastest rings (above 20 MHz, see `doc/ring_currents.md`). VIN ramps from 0 V in 100 ns or 100 us, VDL is a source at 0 V, the fast end, and no source touches the ring itself. The deck writes the phases, the VIN current and, for a ring with a start path, PW to an ASCII raw file, and `pickup/ring/measure.py` reads it and gives the frequency, each phase's high and low level and 10-90% edges, the mean current from VIN, the phase between each stage's two outputs, the start time and the release. Every figure is taken over the last 20 us of the run. The start time is the first time at which every phase swings at least 90% of its settled swing over one period, and only a ring that passes the boost and anti-phase checks has one.
+`benches/ring.sp` runs the netlisted ring with the design point's two rectifier cells as its load. Each cell has the flying capacitors, gate-coupling capacitors and switch sizes of `design/pump.toml`, the phase's bottom-plate capacitance and the flying node's parasitic from its `[ratios]`, all capacitors ideal, and VOUT held at 1.0 V by a source with 5 uA drawn from it. The phase's capacitor is the point's whole phase parasitic, which already counts the gate-coupling capacitors' series load, and the cell draws those capacitors too, so the bench carries about 0.07 pF of each phase's 2.1 pF load twice, as it did for the first stage. Its 2 ns step was 5 to 10% off in the first stage's currents above 20 MHz (`doc/ring_currents.md`), and the second stage runs under 11 MHz, where one point of its sweeps agrees within 0.5% at a quarter of the step (Against VDL). VIN ramps from 0 V in 100 ns or 100 us, VDL is a source at 0 V, the fast end, and no source touches the ring itself. The deck writes the phases, the VIN current and, for a ring with a start path, PW to an ASCII raw file, and `pickup/ring/measure.py` reads it and gives the frequency, each phase's high and low level and 10-90% edges, the mean current from VIN, the phase between each stage's two outputs, the start time and the release. Every figure is taken over the last 20 us of the run. The start time is the first time at which every phase swings at least 90% of its settled swing over one period, and only a ring that passes the boost and anti-phase checks has one.
 
 | Check | Limit |
 |---|---|
@@ -112,7 +112,7 @@ From the 100 us ramp the stage starts at tt, tt_hot, ss_hot and ff_cold in 84 to
 | ff_hot | 0.6 | 0.5 | 53.79 | 0.83 | 0.852 |
 | ff_hot | 0.6 | 0.65 | 8.02 | -0.08 | 0.007 |
 
-VDL now slows the ring without taking its drive away, and the current falls with it. At tt and 0.5 V the cells never deliver 5 uA: the most is 0.58 uA, at VDL 0.1 V, and at VDL 0 V, where the search stops because even there it is short of 5 uA, they deliver 0.387 uA for 18.47 uA from VIN, 4.2% efficiency. At ff, 85 C and 0.6 V the ring delivers 17.5 uA at VDL 0.2 V, crosses the plan's 0.275 uA no-load current between 0.5 V and 0.65 V, where it still draws 8 to 54 uA, and stopped at VDL 0.8 V it draws 2.25 uA with its cells (the ring bench's run). Without the frequencies and levels the run did not give, we cannot name the slowest point at which every phase stays boosted. The one point run again at a quarter of the step, ff, 85 C and VDL 0.2 V, agrees within 0.5% in the delivered current and 0.1% in the ring's.
+The ring's current falls steadily as VDL rises, at both corners. At tt and 0.5 V the cells never deliver 5 uA: the most is 0.58 uA, at VDL 0.1 V, and at VDL 0 V, where the search stops because even there it is short of 5 uA, they deliver 0.387 uA for 18.47 uA from VIN, 4.2% efficiency. At ff, 85 C and 0.6 V the ring delivers 17.5 uA at VDL 0.2 V, crosses the plan's 0.275 uA no-load current between 0.5 V and 0.65 V, where it still draws 8 to 54 uA, and stopped at VDL 0.8 V it draws 2.25 uA with its cells (the ring bench's run). Without the frequencies and levels the run did not give, we cannot name the slowest point at which every phase stays boosted. The one point run again at a quarter of the step, ff, 85 C and VDL 0.2 V, agrees within 0.5% in the delivered current and 0.1% in the ring's.
 
 ## Attempts
 
