@@ -221,3 +221,41 @@ def test_frequency_holds_at_a_four_times_finer_step(tmp_path, monkeypatch):
         found[step] = currents.figures(runner.waves(run)[0], plan.vin, vdl, run.moved)
         assert found[step].complete and found[step].frequency > 0
     assert found[currents.SWEEP_STEP].frequency == pytest.approx(found[currents.SWEEP_STEP / 4].frequency, rel=0.05)
+
+
+def swept_point(vdl, frequency, high=0.6, low=-0.1, phase=180.0, complete=True):
+    return currents.Figures(vdl=vdl, ring=1e-6, switches=0.0, delivered=0.0, vdl_current=0.0, vin=0.5,
+                            complete=complete, frequency=frequency, phase1=phase, phase2=phase,
+                            lowest_high=high, highest_low=low)
+
+
+@pytest.mark.parametrize("high, low, phase, boosted", [
+    (0.55, -0.05, 180.0, True),          # exactly at 1.1 VIN and -0.1 VIN
+    (0.549, -0.05, 180.0, False),
+    (0.55, -0.049, 180.0, False),
+    (0.55, -0.05, 200.0, True),
+    (0.55, -0.05, 200.1, False),
+])
+def test_boosted_point_follows_the_bench_limits(high, low, phase, boosted):
+    plan = currents.SWEEPS[0][0]
+    assert plan.vin == 0.5
+    assert currents.boosted(plan, swept_point(0.2, 1e6, high, low, phase)) == boosted
+
+
+def test_incomplete_stopped_or_failed_points_are_not_boosted():
+    plan = currents.SWEEPS[0][0]
+    assert not currents.boosted(plan, swept_point(0.2, 1e6, complete=False))
+    assert not currents.boosted(plan, swept_point(0.2, 0.0))
+    assert not currents.boosted(plan, "ngspice exited 1")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_boosted_point_in_either_order(order):
+    plan = currents.SWEEPS[0][0]
+    points = [swept_point(0.2, 2e6), swept_point(0.3, 0.5e6)]
+    swept = [(plan, currents.SWEEP_STEP, points[index]) for index in order]
+    # a slower point that is not boosted, and one at the finer step, are passed over
+    swept.append((plan, currents.SWEEP_STEP, swept_point(0.4, 0.1e6, high=0.3)))
+    swept.append((plan, currents.SWEEP_STEP / 4, swept_point(0.35, 0.2e6)))
+    chosen = currents.slowest(swept)
+    assert chosen[plan.corner][2].vdl == 0.3

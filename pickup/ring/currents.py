@@ -409,9 +409,7 @@ def text(results, seconds, workers, runs, netlist=NETLIST, swept=()):
              f"The run took {seconds:.0f} s in {runs} ngspice runs, at most {workers} at once.", ""]
     if Path(netlist).resolve() != NETLIST:
         lines += [f"The ring is `{Path(netlist).resolve().relative_to(ROOT)}`, not the schematic's netlist.", ""]
-    sections = (("efficiency", "Efficiency point", "VIN 0.5 V and 5 uA delivered."),
-                ("no_load", "No-load point", "ff, 85 C, VIN 0.6 V and 0.275 uA delivered, the plan's VOUT quiescent "
-                                             "budget."))
+    sections = (("efficiency", "Efficiency point", "VIN 0.5 V and 5 uA delivered."),)
     for prefix, title, sentence in sections:
         chosen = [(plan, result) for plan, result in results if plan.name.startswith(prefix)]
         if not chosen:
