@@ -266,7 +266,7 @@ These are items 1 to 3 of the Review of the ring stage change, and S4, which we 
 Review of the gated drive
 -------------------------
 
-These are the point of reading, items 1 to 4 and the minor findings of the Review of the gated drive. The gated drive itself is withdrawn, so its own items are closed by the withdrawal, and the rest belong to the ring's second stage (``doc/ring.md``), which we built at schematic level in this round.
+These are the point of reading, items 1 to 4 and the minor findings of the Review of the gated drive. The gated drive itself is withdrawn, so its own items are closed by the withdrawal, and the rest belong to the ring's second stage (``doc/ring.md``), which we built at schematic level in this round. G8 is our own finding on that ring.
 
 .. list-table:: Review of the gated drive
    :header-rows: 1
@@ -317,3 +317,8 @@ These are the point of reading, items 1 to 4 and the minor findings of the Revie
      - minor
      - Applies to the withdrawn drive. The junction_v check covers every net with an n-type junction.
      - ``unbuilt:check:junction_v`` in ``signoff/pending``.
+   * - G8
+     - With VOUT at 0 V, after VDL has stopped it, or from a slow ramp to 0.5 V at ff, 85 C, the ring does not run.
+     - serious
+     - None yet.
+     - ``ring:start`` and ``ring:restart`` in ``signoff/pending``.

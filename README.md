@@ -2,7 +2,7 @@
 
 Pickup is a regulated switched-capacitor charge pump on SKY130 and the Python library of layout primitives it is drawn with. The pump takes 0.45 V to 0.6 V from a harvester and gives a regulated 1.0 V at up to 5 uA, with area pushed hardest. The library draws current mirrors, differential pairs, switch cells, common-centroid capacitor arrays with dummies and guard rings, and the pump will be built only from those.
 
-So far the library has its device generation, drawing helpers, the mirror, the differential pair, the switches, the guard ring and the capacitor array, with committed C(V) tables of the array's MOS parts. The first part of the pump's sizing chooses the rectifier's sizes before anything is drawn (`doc/sizing.md`). The ring's stage, in its second design, exists at schematic level with its bench. It starts at ss, -20 C from a fast ramp but runs there at 0.128 MHz, far under the sizing's 2 MHz, and it does not start in every corner (`doc/ring.md`). Everything else stands in `signoff/pending`.
+So far the library has its device generation, drawing helpers, the mirror, the differential pair, the switches, the guard ring and the capacitor array, with committed C(V) tables of the array's MOS parts. The first part of the pump's sizing chooses the rectifier's sizes before anything is drawn (`doc/sizing.md`). The ring's stage, in its second design, exists at schematic level with its bench. At ss, -20 C it runs from a fast ramp at 0.128 MHz, far under the sizing's 2 MHz, and with device mismatch out of anti-phase. It does not start in every corner, and with its output at 0 V, as at power-up, it does not start even at tt (`doc/ring.md`). Everything else stands in `signoff/pending`.
 
 ## Set-up
 
@@ -155,7 +155,7 @@ The sizing reads drain-current tables of the four transistors from `pickup/table
 
 The ring's stage is drawn at schematic level in `xschem/ring_stage.sch`, and the ring of two stages, with its phases P1, N1, P2 and N2 as ports, its start path and a weak pull-down on VDL, in `xschem/ring.sch`. This is the stage's second design. Its core and latch nfets sit in a p-well that a divider biases forward while the ring starts and a detector releases once a rail is boosted, and a delay element on VDL holds both core nodes until a small delay node has charged, so that VDL never starves the node that kicks the bootstrap capacitors. Its bootstrap capacitors are ideal until the capacitor tiles exist, and neither schematic is laid out yet. `benches/ring.sp` runs the ring with the design point's two rectifier cells as its load and VOUT held at 1.0 V, and `pickup/ring/measure.py` gives its frequency, levels, edges, current from VIN, the phase between each stage's outputs, its start time and the start path's release from the run's raw file. `build/venv/bin/python -m pickup.ring.bench` runs every corner and input and writes `doc/ring_bench.md` (about 17 minutes on 4 workers), and with `--attempts` it starts the stages we tried and writes `doc/ring_attempts.md` (or, for named attempts, the file given with `--out`). Neither runs in `make`.
 
-From 0.45 V the second stage passes the bench's checks at tt, tt_hot, ss_hot, ff_cold and ss, -20 C, but at ss, -20 C its full speed is 0.128 MHz against the design point's 2 MHz, and at ff_cold its start path never releases. It fails at tt_cold and ff_hot, and at ss, -20 C, tt_cold and ff_hot from the slow ramp, so the output row at ss, -20 C stands unmet in `signoff/pending`. `doc/ring.md` gives the figures, the stages tried and what the stage still needs. `make test` starts the ring at ss, -20 C and 0.45 V from the fast ramp and keeps the start from the slow ramp as a listed miss.
+From 0.45 V the second stage passes the bench's checks at tt, tt_hot, ss_hot and ff_cold, though at ff_cold its start path never releases. At ss, -20 C its full speed is 0.128 MHz against the design point's 2 MHz, and with device mismatch it runs there out of anti-phase. It fails at tt_cold and ff_hot, and at ss, -20 C, tt_cold and ff_hot from the slow ramp. With its cells it delivers at most 0.58 uA into 1.0 V at tt and 0.5 V, and once VDL has stopped it, it does not start again, so the output row stands unmet at tt as well as at ss, -20 C in `signoff/pending`. `doc/ring.md` gives the figures, the stages tried and what the stage still needs. `make test` starts the ring at ss, -20 C and 0.45 V from the fast ramp and keeps the start from the slow ramp as a listed miss.
 
 `build/venv/bin/python -m pickup.ring.currents` runs the ring with its cells at the efficiency point, finding VDL by bisection on the delivered current, sweeps VDL over its range at tt and 0.5 V and at ff, 85 C and 0.6 V, with one point again at a four times finer step, and writes `doc/ring_currents.md`. That file still holds the first stage (`doc/ring.md`, Against VDL).
 

@@ -2,7 +2,7 @@
 
 The ring is two differential bootstrapped stages with the second crossed into the first, so its four phases P1, N1, P2 and N2 are 90 degrees apart and each drives one side of a rectifier cell. This document describes the second design of the stage, drawn at schematic level in `xschem/ring_stage.sch`, and the ring in `xschem/ring.sch`, what they do with the design point's rectifier as their load, and every stage we tried on the way. The second design adds three parts to the first: a start path through forward body bias, a delay element on VDL that waits before either core node moves, and devices that hold the boost while the ring is slow.
 
-From VIN ramped to 0.45 V in 100 ns the stage passes every check of the ring bench at tt, tt_hot, ss_hot, ff_cold and ss, -20 C, but at ss, -20 C its full speed is only 0.128 MHz, and at ff_cold the start path never releases. At tt_cold one stage's outputs are 148 degrees apart, and at ff_hot the lowest high level is 0.494 V against 0.495 V asked. From the slow ramp it fails at ss, -20 C, tt_cold and ff_hot. The output row therefore stays unmet at ss, -20 C in `signoff/pending`, and the figures below say where else the stage falls short.
+From VIN ramped to 0.45 V in 100 ns the stage passes every check of the ring bench at tt, tt_hot, ss_hot and ff_cold, though at ff_cold the start path never releases. At ss, -20 C the bench's one nominal run passes at only 0.128 MHz, but there the latch resolves on numerical noise, and with device mismatch the ring runs out of anti-phase. At tt_cold one stage's outputs are 148 degrees apart, and at ff_hot the lowest high level is 0.494 V against 0.495 V asked. From the slow ramp it fails at ss, -20 C, tt_cold and ff_hot. With its output at 0 V, as at power-up, the ring does not start, and once VDL has stopped it, it stays stopped when VDL returns to 0 V. The output and start-up rows therefore stay unmet in `signoff/pending`, and the figures below say where else the stage falls short.
 
 ## The stage
 
@@ -38,7 +38,7 @@ Each half of a stage has a core node A that kicks its two bootstrap capacitors, 
 
 Half N is the mirror image, with P and N exchanged. The capacitors are ideal and take the design point's bootstrap capacitance for the corner's process (3.58 pF at ss, 4.15 pF at tt, 4.76 pF at ff), as in the first stage; we kept those values because no run here asked for others. The core, footer, regeneration, latch and reset nfets of both stages sit in one p-well over deep n-well, PW. The nets that go below ground are OUTP, OUTN, LP, LN, DP and DN. They touch only gates, capacitor plates, p+ diffusion in an n-well at or above VSS and nfets in their own p-wells on LP or LN, and the schematic marks them with `* below_ground`. A stage holds 488 um of transistor width, and the ring 1,011 um.
 
-The ring adds the crossing, the start path's bias and detector logic, and the pull-down that holds VDL at the fast end.
+The ring adds the crossing, the start path's bias and detector logic, and a weak pull-down on VDL.
 
 | Device | Type | Connection | W / L, um | Role |
 |---|---|---|---|---|
@@ -49,13 +49,13 @@ The ring adds the crossing, the start path's bias and detector logic, and the pu
 | M_run_up, M_run_down | pfet_01v8_lvt, nfet_01v8_lvt | inverter from START to RUN | 2 / 0.35 each | RUN, low while the ring starts |
 | M_detect_hold | nfet_01v8_lvt | DET to VSS, gate START | 0.42 / 4 | holds DET low until the detectors overcome it |
 | M_detect_cap | nfet_01v8_lvt | gate on DET, the rest on VSS | 5 / 5 | keeps DET low while VIN ramps |
-| M_vdl_pull_down_1 to 5 | nfet_01v8 | in series from VDL to VSS, gates on VIN | 0.42 / 15 each | holds VDL at the fast end while the amplifier is unpowered |
+| M_vdl_pull_down_1 to 5 | nfet_01v8 | in series from VDL to VSS, gates on VIN | 0.42 / 15 each | pulls VDL towards the fast end while the amplifier is unpowered |
 
 ## How the stage works
 
 At event A, INP falls to about -VIN and INN rises to about 2·VIN. Before the event the header of half P is shut, because its gate DP was pulled up to VIN by the block device while INN was low, and the footer of half N is shut, because its gate EP was emptied while INP was high. The inputs have moved but neither core node can, so nothing in the stage changes: the rails keep their charge and both phases hold. EP now charges from HN, which is still boosted, through the delay device, whose gate is VDL. When EP passes a threshold it opens half N's footer, so AN starts to fall through the core pull-down with its boosted gate, and it opens the permit device, which pulls DP towards LN. As AN falls, LN is pushed below ground and takes DP with it, so the header opens with its gate below ground, and AP rises through the core pull-up with its boosted gate. Half N's phase falls to LN as AP rises, half P's phase then goes to HP, and the regeneration device of half N, gated by that phase, finishes AN's fall. The two core nodes move together and at full drive, and the delay is the time EP takes to charge.
 
-VDL therefore slows the ring by starving only the small delay node, not the node that kicks the bootstrap capacitors. Its sense is that VDL at VSS is the fast end, where the delay device has the whole boosted rail across its gate, and a higher VDL is slower. No nfet sits in series in the timing path with an unboosted gate: the footer's gate is EP, which charges from a high rail, and the core pull-down's gate is the boosted input. While VOUT is at 0 V the amplifier cannot drive VDL, and the five long nfet_01v8 in series hold it at VSS. They draw 9.0 nA at ff, 85 C, VIN 0.6 V with VDL at 0.8 V (the ring bench's stopped run, the current into VDL).
+VDL therefore slows the ring by starving only the small delay node, not the node that kicks the bootstrap capacitors. Its sense is that VDL at VSS is the fast end, where the delay device has the whole boosted rail across its gate, and a higher VDL is slower. No nfet sits in series in the timing path with an unboosted gate: the footer's gate is EP, which charges from a high rail, and the core pull-down's gate is the boosted input. While VOUT is at 0 V the amplifier cannot drive VDL, and five long nfet_01v8 in series pull it towards VSS. They hold it near VSS only with the amplifier's output capacitance on VDL. With the ring's gates alone on it, the ramp of VIN and the delay devices lift VDL, and at ss, -20 C the ring then stops once its start path releases. The pull-down draws 9.0 nA at ff, 85 C, VIN 0.6 V with VDL at 0.8 V (the ring bench's stopped run, the current into VDL).
 
 Each high rail is recharged under the twin's input, each low rail likewise, and each output's high side is in series with a device gated by the twin's phase, so the high side closes only after the twin's phase has fallen.
 
@@ -87,14 +87,18 @@ The figures below come from `doc/ring_bench.md`, written by `python -m pickup.ri
 | tt | 2.5 | 4.8 | 1.123 | 0.518 | -0.108 | 310 / 204 | 7.03 | 177 / 199 | none |
 | tt_cold | no start | 36.5 | 0.350 | 0.508 | -0.097 | 878 / 435 | 2.35 | 148 / 185 | start, anti_phase_1 |
 | tt_hot | 1.2 | 1.5 | 2.837 | 0.511 | -0.152 | 99 / 95 | 18.14 | 180 / 180 | none |
-| ss_cold | 72.9 | 74.9 | 0.128 | 0.516 | -0.153 | 2910 / 2253 | 0.86 | 181 / 182 | none |
+| ss_cold | 72.9 | 74.9 | 0.128 | 0.516 | -0.153 | 2910 / 2253 | 0.86 | 181 / 182 | none in this run |
 | ss_hot | 2.4 | 2.5 | 1.643 | 0.516 | -0.163 | 191 / 151 | 10.18 | 178 / 190 | none |
 | ff_cold | 2.5 | held | 3.955 | 0.546 | -0.176 | 48 / 52 | 24.89 | 181 / 188 | none |
 | ff_hot | no start | 1.9 | 4.046 | 0.494 | -0.125 | 61 / 67 | 29.83 | 180 / 180 | start, boost_high |
 
+The ss_cold row is the bench's one nominal run. There the latch resolves on numerical noise, and with device mismatch the ring runs out of anti-phase, so it does not pass there (`ring:start`, `ring:symmetry`).
+
 The full-speed frequency at ss, -20 C and 0.45 V is 0.128 MHz, where the design point asks for 2 MHz. The delay node charges through the 1 um delay device from a high rail that stands near 1.2·VIN under the rectifier's load, not near 2·VIN, so at VDL = 0 V the device has only about 0.5 V of drive and the ring spends most of each half period waiting. The first stage ran at 1.113 MHz there without a delay element of this kind. At ss, -20 C the ring starts in 72.9 us and releases its start path at 74.9 us. At tt, tt_hot and ss_hot it starts within 2.5 us and releases within 5 us. At ff_cold it starts and passes every check, but its detector never overcomes the hold, so it runs with the p-well biased and its delay element bypassed, which is `ring:start_release` in `signoff/pending`. At tt_cold the first stage's outputs settle 148 degrees apart after the release, and at ff_hot the lowest high level, 0.494 V, misses 1.1·VIN by 1 mV. The ring draws 7.0 uA from VIN at tt and 30 uA at ff, 85 C at full speed, against 18 and 79 uA for the first stage, because it runs four to five times slower.
 
-From the 100 us ramp the stage starts at tt, tt_hot, ss_hot and ff_cold in 84 to 95 us from the beginning of the ramp. At ss, -20 C it releases at 168 us and then stops, at tt_cold it falls out of anti-phase as from the fast ramp, and at ff_hot it latches with every phase at a rail and never releases. From 0.5 V it passes at tt, tt_hot, ss_hot, ff_cold and ff_hot and fails at ss, -20 C and tt_cold on its anti-phase, and from 0.6 V it passes only at tt and ss_hot. For the stretch row at ss, -20 C and 0.4 V it rests with every phase near 0.10 V from both ramps and never leaves the start path. At ff, 85 C and 0.6 V with VDL at 0.8 V the ring starts, releases at 0.3 us and stops, with its phases at 0 V and 0.6 V, and draws 2.25 uA from VIN with its cells, while VDL's source delivers 9.0 nA.
+From the 100 us ramp the stage starts at tt, tt_hot, ss_hot and ff_cold in 84 to 95 us from the beginning of the ramp. At ss, -20 C it releases at 168 us and then stops, at tt_cold it falls out of anti-phase as from the fast ramp, and at ff_hot it latches with every phase at a rail and never releases. From 0.5 V and the fast ramp it passes at tt, tt_hot, ss_hot, ff_cold and ff_hot and fails at ss, -20 C and tt_cold on its anti-phase. From a 100 us ramp to 0.5 V at ff, 85 C it latches with every phase at a rail and never releases PW. From 0.6 V it passes only at tt and ss_hot. For the stretch row at ss, -20 C and 0.4 V it rests with every phase near 0.10 V from both ramps and never leaves the start path. At ff, 85 C and 0.6 V with VDL at 0.8 V the ring starts, releases at 0.3 us and stops, with its phases at 0 V and 0.6 V, and draws 2.25 uA from VIN with its cells, while VDL's source delivers 9.0 nA. When VDL returns to 0 V it stays stopped, with its phases at VSS and VIN, DET high and PW released.
+
+The bench holds VOUT at 1.0 V, where the cells barely load the phases. With VOUT at 0 V, as at power-up, the ring does not start at tt from a 100 ns ramp to 0.5 V. Its phases park between the rails and PW is never released.
 
 ## Against VDL
 
@@ -141,6 +145,8 @@ The stage must start in every corner from 0.45 V, from both ramps, with one set 
 - **Full speed at ss, -20 C.** The delay device charges EP from a rail that the rectifier's load holds near 1.2·VIN, so with VDL at 0 V it has about 0.5 V of drive and carries a few nanoamperes at ss, -20 C, and the ring runs at 0.128 MHz. A wider device (attempt 23) stops there once released. The delay node needs a source that stays near 2·VIN under load, or a delay device that is short at the fast end only.
 - **Release at ff_cold.** The detectors do not overcome their hold there, so the ring stays on forward body bias with its delay element bypassed. The hold and the start inverter were sized at tt and checked at four corners.
 - **tt_cold and the slow ramps.** After the release at tt_cold one stage's outputs settle 148 degrees apart, and from the slow ramp the ring stops at ss, -20 C after its release and latches at ff_hot before it. In both the stage leaves its start mode while the rails are only partly boosted.
+- **Start with VOUT at 0 V.** The ring has to start against its cells' load at a discharged output, where it now rests at tt and 0.5 V.
+- **Restart after a stop.** The loop stops the ring at light load, and with DET high and PW released the start path cannot help it start again when VDL returns to 0 V.
 - **The stopped ring's current.** Stopped at ff, 85 C and 0.6 V the ring draws 2.25 uA with its cells, over the no-load row on its own. A hand calculation from our drain-current tables at the run's node voltages puts most of it in the headers and their bypasses with their gates at VIN, the keepers and the start path's bias switch, whose gate DET sags 30 mV under VIN once the rails droop (`tests/test_ring_bench.py`, a listed miss). Each of those needs a gate past its source when off, a longer channel or a stack.
 
 N stays at two, the design point's. We ran no other N here, because the rectifier's design point has two cells and the stage does not yet pass its checks at two. The bootstrap capacitors stay at the design point's values for the same reason.
