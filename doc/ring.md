@@ -2,7 +2,7 @@
 
 The ring is two differential bootstrapped stages with the second crossed into the first, so its four phases P1, N1, P2 and N2 are 90 degrees apart and each drives one side of a rectifier cell. This document describes the second design of the stage, drawn at schematic level in `xschem/ring_stage.sch`, and the ring in `xschem/ring.sch`, what they do with the design point's rectifier as their load, and every stage we tried on the way. The second design adds three parts to the first: a start path through forward body bias, a delay element on VDL that waits before either core node moves, and devices that hold the boost while the ring is slow.
 
-From VIN ramped to 0.45 V in 100 ns the stage passes every check of the ring bench at tt, tt_hot, ss_hot and ff_cold, though at ff_cold the start path never releases. At ss, -20 C the bench's one nominal run passes at only 0.128 MHz, but there the latch resolves on numerical noise, and with device mismatch the ring runs out of anti-phase. At tt_cold one stage's outputs are 148 degrees apart, and at ff_hot the lowest high level is 0.494 V against 0.495 V asked. From the slow ramp it fails at ss, -20 C, tt_cold and ff_hot. With its output at 0 V, as at power-up, the ring does not start, and once VDL has stopped it, it stays stopped when VDL returns to 0 V. The output and start-up rows therefore stay unmet in `signoff/pending`, and the figures below say where else the stage falls short.
+From VIN ramped to 0.45 V in 100 ns the stage passes every check of the ring bench at tt, tt_hot, ss_hot and ff_cold, though at ff_cold the start path never releases. At ss, -20 C the bench's one nominal run passes at only 0.128 MHz, but there the latch resolves on numerical noise, and with device mismatch the ring runs out of anti-phase. At tt_cold one stage's outputs are 148 degrees apart, and at ff_hot the lowest high level is 0.494 V against 0.495 V asked. From the slow ramp it fails at ss, -20 C, tt_cold and ff_hot. With its output at 0 V, as at power-up, the ring does not start at tt, and once VDL has stopped it, it stays stopped when VDL returns to 0 V. The output and start-up rows therefore stay unmet in `signoff/pending`, and the figures below say where else the stage falls short.
 
 ## The stage
 
@@ -96,7 +96,7 @@ The ss_cold row is the bench's one nominal run. There the latch resolves on nume
 
 The full-speed frequency at ss, -20 C and 0.45 V is 0.128 MHz, where the design point asks for 2 MHz. The delay node charges through the 1 um delay device from a high rail that stands near 1.2·VIN under the rectifier's load, not near 2·VIN, so at VDL = 0 V the device has only about 0.5 V of drive and the ring spends most of each half period waiting. The first stage ran at 1.113 MHz there without a delay element of this kind. At ss, -20 C the ring starts in 72.9 us and releases its start path at 74.9 us. At tt, tt_hot and ss_hot it starts within 2.5 us and releases within 5 us. At ff_cold it starts and passes every check, but its detector never overcomes the hold, so it runs with the p-well biased and its delay element bypassed, which is `ring:start_release` in `signoff/pending`. At tt_cold the first stage's outputs settle 148 degrees apart after the release, and at ff_hot the lowest high level, 0.494 V, misses 1.1·VIN by 1 mV. The ring draws 7.0 uA from VIN at tt and 30 uA at ff, 85 C at full speed, against 18 and 79 uA for the first stage, because it runs four to five times slower.
 
-From the 100 us ramp the stage starts at tt, tt_hot, ss_hot and ff_cold in 84 to 95 us from the beginning of the ramp. At ss, -20 C it releases at 168 us and then stops, at tt_cold it falls out of anti-phase as from the fast ramp, and at ff_hot it latches with every phase at a rail and never releases. From 0.5 V and the fast ramp it passes at tt, tt_hot, ss_hot, ff_cold and ff_hot and fails at ss, -20 C and tt_cold on its anti-phase. From a 100 us ramp to 0.5 V at ff, 85 C it latches with every phase at a rail and never releases PW. From 0.6 V it passes only at tt and ss_hot. For the stretch row at ss, -20 C and 0.4 V it rests with every phase near 0.10 V from both ramps and never leaves the start path. At ff, 85 C and 0.6 V with VDL at 0.8 V the ring starts, releases at 0.3 us and stops, with its phases at 0 V and 0.6 V, and draws 2.25 uA from VIN with its cells, while VDL's source delivers 9.0 nA. When VDL returns to 0 V it stays stopped, with its phases at VSS and VIN, DET high and PW released.
+From the 100 us ramp the stage starts at tt, tt_hot, ss_hot and ff_cold in 84 to 95 us from the beginning of the ramp. At ss, -20 C it releases at 168 us and then stops, at tt_cold it falls out of anti-phase as from the fast ramp, and at ff_hot it latches with every phase at a rail and never releases. From 0.5 V and the fast ramp it passes at tt, tt_hot, ss_hot, ff_cold and ff_hot and fails at ss, -20 C and tt_cold on its anti-phase. From a 100 us ramp to 0.5 V at ff, 85 C it latches with every phase at a rail and never releases PW. From 0.6 V it passes only at tt and ss_hot. For the stretch row at ss, -20 C and 0.4 V it rests with every phase near 0.10 V from both ramps and never leaves the start path. At ff, 85 C and 0.6 V with VDL at 0.8 V the ring starts, releases at 0.3 us and stops, with its phases at 0 V and 0.6 V, and draws 2.25 uA from VIN with its cells, while VDL's source delivers 9.0 nA. When VDL returns to 0 V it stays stopped, with its phases at rest between VSS and VIN, DET high and PW released.
 
 The bench holds VOUT at 1.0 V, where the cells barely load the phases. With VOUT at 0 V, as at power-up, the ring does not start at tt from a 100 ns ramp to 0.5 V. Its phases park between the rails and PW is never released.
 
